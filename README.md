@@ -1,0 +1,98 @@
+# Pleolum
+
+Pleolum is a SKY130 hard macro that converts a photodiode current of 2 to
+20 nA into a crossing time and a 12-bit code, drawing under 1 uA from the
+analog supply while it converts. It serves battery-powered smoke, turbidity
+and flame sensors that wake, take one sample and power down again.
+
+The photocurrent ramps a capacitive-feedback integrator (2 pF MIM feedback
+capacitor) from VLO until a continuous-time comparator trips at VHI, 0.5 V
+higher at 27 C. That takes 100 us at 10 nA. A controller counts the 1 MHz
+clock from the integrator's reset release to the trip and latches the count
+as CODE, then powers the analog blocks down. dV = VHI - VLO is set by a
+beta-multiplier bias and is proportional to absolute temperature, so the
+untrimmed crossing time moves from about 91 % of its 27 C value at 0 C to
+114 % at 70 C.
+
+```
+            +--------------------- S_RST (rst) ----------------+
+            |                                                  |
+ IPD --R_IN-+ SUM --------------- Cf 2 pF --------------------+
+            |                                                  |
+            +--[- pleolum_ota ]---------------- VOUT ----------+--[+ pleolum_comp ]-- TRIP --+
+    VLO -------[+            ]                       VHI --------[-              ]          |
+                                                                                             v
+ pleolum_bias: beta multiplier, dV branch, start-up --> VBP VBN VLO VHI        pleolum_ctrl (SystemVerilog)
+                                                        CLK, PD --> pd_a, rst, DONE, CODE[11:0]
+```
+
+## 1 Ports
+
+The macro has the following pins.
+
+| Pin         | Direction | Description                                              |
+|-------------|-----------|----------------------------------------------------------|
+| vdda        | supply    | analog supply, 1.5 to 1.95 V                             |
+| vddd        | supply    | digital supply, same voltage as vdda                     |
+| vss         | ground    | common ground                                            |
+| ipd         | analog    | photodiode cathode, held at VLO while converting         |
+| clk         | input     | 1 MHz conversion clock                                   |
+| pd          | input     | power-down, active high, asynchronous                    |
+| done        | output    | high once CODE is valid, until the next PD pulse         |
+| code[11:0]  | output    | clock periods from reset release to the trip             |
+
+CODE = 0 means over range (TRIP high from reset release) and CODE = 4095
+means no trip (dark). The integrator's reset is released 34 to 35 clock
+periods after PD falls.
+
+## 2 Results
+
+The table gives the figures of the last whole sign-off run
+(`signoff run signoff/pleolum.toml`), all from the transistor-level
+schematics of the leaf cells with estimated wire loads, and the controller's
+RTL in Icarus through ngspice's d_cosim. Nothing in this release is drawn,
+so no figure comes from an extracted layout yet.
+
+RESULTS_TABLE
+
+Rows that are not met yet, and parts of the specification not built yet, are
+listed in `signoff/pending` with their measured figures.
+
+## 3 Use
+
+Set-up and the test command on a fresh machine:
+
+```
+bash .ci/run          # installs what it needs, builds from source, runs make check
+make tt               # whole macro at 1.8 V, 27 C, 10 nA: crossing time, code, VDDA current
+make check            # pytest, then signoff run on signoff/pleolum.toml
+```
+
+Other targets: `make corners VDD=1.5` (ss, tt and ff at 0 and 70 C),
+`make mc VDD=1.5 CORNER=ss TEMP=0` (30 fixed-seed mismatch samples of the
+crossing time), `make wake` (power-down release on 10 us and 1 ms supply
+ramps), `make logic` (the controller's testbench and reset test) and
+`make block DECK=bench/block/NAME.sp CORNER=ss RES=high CAP=high TEMP=0 VDD=1.5`
+(one block bench at one point of the kit's corners).
+
+## 4 Tools
+
+The project needs the `signoff` command, which judges every row of the
+specification against the locked limits. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`. It also needs ngspice with XSPICE and d_cosim, Icarus
+Verilog, xschem and the sky130A PDK under `$PDK_ROOT`, and Python 3 with
+pytest.
+
+## 5 Layout of the repository
+
+| Folder  | Contents                                                    |
+|---------|-------------------------------------------------------------|
+| xschem  | leaf schematics and symbols                                 |
+| spice   | upper levels: pleolum_core, pleolum_afe, pleolum            |
+| rtl, tb | controller, its d_cosim wrapper and its testbenches         |
+| bench   | ngspice testbenches, and bench/block for the block benches  |
+| model   | Python measurement code (the linearity fit)                 |
+| signoff | configuration, locked limits copy, pending list, faults     |
+| tests   | pytest                                                      |
+| doc     | design review and design notes                              |
