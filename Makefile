@@ -25,7 +25,7 @@ VDD    ?= 1.8
 
 corner_name = $(if $(filter ss,$(1)),slow,$(if $(filter ff,$(1)),fast,typical))
 
-.PHONY: all netlists rtl logic test check tt corners mc wake block clean
+.PHONY: all netlists rtl logic test check tt corners mc wake block clean layout pex model flow sweep
 
 all: netlists rtl
 
@@ -71,6 +71,11 @@ mc: netlists rtl
 
 wake: netlists rtl
 	signoff sim $(CONFIG) wake --corner slow,typical,fast --out build/signoff/wake
+
+# ----------------------------------------------------------------- not built yet
+# These parts stand in signoff/pending, and each target fails until it exists.
+layout pex model flow sweep:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # ----------------------------------------------------------------- checks
 test:

@@ -115,3 +115,114 @@ Section 2.
        injection.
      - The start error is read 100 ns ahead of the rst edge. The injection
        stays in the crossing time.
+
+2 Corner crossings
+------------------
+
+Each block's shortest bench was run once outside CI at the crossings the
+specification's ranges allow, with `make block` and the leaf netlists of this
+release. The comparator bench is fed from a bench bias, so its figures do not
+move with the passives. The table gives the main figure of each block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Crossing
+     - Comparator delay at 10 mV/us, hysteresis
+     - OTA precharge, VOUT - VLO at rst fall, ramp delay
+     - Bias errors 32 us after release: dV, VLO, unit lines
+   * - ss, 1.5 V, 0 C, passives high
+     - 0.90 us, 6.7 mV
+     - 8.5 us, 0.30 mV, 0.34 us
+     - 0.08 %, 0.06 mV, 5.6 to 7.2 %
+   * - ss, 1.5 V, 0 C, passives low
+     - 0.90 us, 6.7 mV
+     - 7.9 us, 0.30 mV, 0.32 us
+     - 0.13 %, 0.07 mV, 1.1 to 1.5 %
+   * - ff, 1.5 V, 70 C, passives low
+     - 0.97 us, 8.0 mV
+     - 8.1 us, 0.53 mV, 0.33 us
+     - 0.14 %, 0.10 mV, 1.8 to 2.2 %
+   * - ff, 1.5 V, 70 C, passives high
+     - 0.97 us, 8.0 mV
+     - 8.9 us, 0.53 mV, 0.34 us
+     - 0.80 %, 0.56 mV, 6.4 to 7.8 %
+   * - tt, 1.8 V, 70 C, passives high
+     - 0.98 us, 7.8 mV
+     - 8.5 us, 0.27 mV, 0.33 us
+     - 0.87 %, 0.58 mV, 2.7 to 3.0 %
+   * - tt, 1.8 V, 0 C, passives low
+     - 0.90 us, 6.8 mV
+     - 7.7 us, 0.25 mV, 0.27 us
+     - 0.24 %, 0.13 mV, 1.0 to 1.2 %
+
+Every block works at every crossing. Two figures are worth noting. The
+comparator's delay stays near 0.9 to 1.0 us, three times the 0.3 us that the
+error budget allots (Pleolum architecture, Section 4). The unit currents on vbp and vbn are still 6 to
+8 % from final 32 us after release where the resistors are high, while I_B,
+dV and VLO are within 0.9 %. The unit lines bias only the OTA and the
+comparator, whose currents set their speed, not the conversion gain, so the
+wake figure of the sign-off (dV, VLO and VHI) does not include them. The
+reset switch measured 9.9 to 23.6 kOhm over the crossings (R_on * Cf at most
+0.054 us).
+
+3 Attempts at missed limits
+---------------------------
+
+3.1 Mismatch of the crossing time
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The row asks for sigma over mean of the crossing time at 5 nA of at most
+0.0166666 at slow (ss, 1.5 V, 0 C, 30 fixed-seed samples). The spread comes
+from dV in the bias block, from the comparator's offset and from the OTA's
+offset. The attempts below are given in order, each with the run that
+measured it. Bias-only figures are sigma(dV)/dV at slow from seeded
+mismatch runs of the bias block alone (mc_mm_switch=1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - First bias cut: weak-inversion multiplier with a separate PMOS copy of
+       I_B into R_DV, mirrors in strong inversion.
+     - sigma(dV)/dV 2.13 % (200 samples). With the comparator's and OTA's
+       budget terms the macro would reach about 7 % at 3 sigma. Replaced.
+   * - 2
+     - Bias with R_DV in the multiplier's own branch, so no copy stage sits
+       between I_B and dV, and a cascode on the K side.
+     - 1.30 % (200 samples). After the vbp and vbn unit lines were added,
+       1.44 % (150 samples), with the PMOS mirror giving 1.06 % of it.
+   * - 3
+     - Comparator rework: long, narrow low-Vt loads in strong inversion
+       under a wide pair in weak inversion, feedback ratio set by L.
+     - Offset 7.2 mV to 3.37 mV sigma at slow (160 samples), delay 0.68 to
+       0.93 us at typical. Macro row: 0.016696 over 30 samples
+       (signoff run signoff/pleolum.toml), missed by 0.2 %.
+   * - 4
+     - Bias PMOS mirror stacks of four units (W=4 L=16) instead of three.
+     - 1.126 %, but the inner mirror gate settles slower: dV 2.04 % and VLO
+       1.09 mV from final 32 us after release at typical, so the wake row
+       fails. A larger start-up resistor (RK of 1.5 mm) fixes typical and
+       leaves slow 17.6 % off. RK from 0.25 to 2.5 mm meets no corner set.
+   * - 5
+     - Bias mirror stacks of 5 x W=6 L=16 and 6 x W=8 L=16.
+     - 1.03 % and 0.89 %. The first leaves dV 10 to 14 % off at release;
+       the second was not run through wake.
+   * - 6
+     - Bias mirror at the same area in stronger inversion (3 x W=3 L=20).
+     - 1.295 %. dV passes wake but VLO is 0.46 mV off at typical.
+   * - 7
+     - Wider M1, M2 and vbp copy stack (W=24).
+     - Estimated 0.94 % with attempt 4, but alone it rings slowly at slow
+       (dV 8.6 % off at release) and moves dV by 2.3 %.
+
+Analysis of attempts 4 to 7 (per-device threshold steps at slow, 1.22 % in
+all) shows that every way of buying PMOS matching lowers the mirror's
+transconductance against its gate capacitance, and the inner mirror gate is
+the slow node of the wake-up. A start-up whose pull follows I_B instead of
+the mirror gate voltage is the open route.
