@@ -142,10 +142,10 @@ C {devices/lab_pin.sym} 1940 -560 0 0 {name=l30 lab=pd_a}
 C {devices/lab_pin.sym} 1980 -530 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1980 -560 0 1 {name=l32 lab=vss}
 T {vhi to vss in sleep} 1920 -515 0 0 0.2 0.2 {}
-T {PMOS mirror, three-high stacks of matched units} 240 -390 0 0 0.3 0.3 {}
+T {PMOS mirror, four-high stacks of matched units} 240 -390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 280 -300 0 0 {name=M3a
 L=16
-W=4
+W=3
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -154,14 +154,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 -330 0 1 {name=l33 lab=vddb}
-C {devices/lab_pin.sym} 260 -300 0 0 {name=l34 lab=vpi}
-C {devices/lab_pin.sym} 300 -270 0 1 {name=l35 lab=m3_1}
-C {devices/lab_pin.sym} 300 -300 0 1 {name=l36 lab=vdda}
-T {long stack for matching} 240 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 -330 0 1 {name=lm1 lab=vddb}
+C {devices/lab_pin.sym} 260 -300 0 0 {name=lm2 lab=vpi}
+C {devices/lab_pin.sym} 300 -270 0 1 {name=lm3 lab=m3_1}
+C {devices/lab_pin.sym} 300 -300 0 1 {name=lm4 lab=vdda}
+T {long L, low gate area} 240 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -300 0 0 {name=M3b
 L=16
-W=4
+W=3
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -170,14 +170,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 -330 0 1 {name=l37 lab=m3_1}
-C {devices/lab_pin.sym} 500 -300 0 0 {name=l38 lab=vpi}
-C {devices/lab_pin.sym} 540 -270 0 1 {name=l39 lab=m3_2}
-C {devices/lab_pin.sym} 540 -300 0 1 {name=l40 lab=vdda}
-T {long stack for matching} 480 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 540 -330 0 1 {name=lm5 lab=m3_1}
+C {devices/lab_pin.sym} 500 -300 0 0 {name=lm6 lab=vpi}
+C {devices/lab_pin.sym} 540 -270 0 1 {name=lm7 lab=m3_2}
+C {devices/lab_pin.sym} 540 -300 0 1 {name=lm8 lab=vdda}
+T {long L, low gate area} 480 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -300 0 0 {name=M3c
 L=16
-W=4
+W=3
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -186,14 +186,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 -330 0 1 {name=l41 lab=m3_2}
-C {devices/lab_pin.sym} 740 -300 0 0 {name=l42 lab=vpi}
-C {devices/lab_pin.sym} 780 -270 0 1 {name=l43 lab=vpi}
-C {devices/lab_pin.sym} 780 -300 0 1 {name=l44 lab=vdda}
-T {long stack for matching} 720 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M4a
+C {devices/lab_pin.sym} 780 -330 0 1 {name=lm9 lab=m3_2}
+C {devices/lab_pin.sym} 740 -300 0 0 {name=lm10 lab=vpi}
+C {devices/lab_pin.sym} 780 -270 0 1 {name=lm11 lab=m3_3}
+C {devices/lab_pin.sym} 780 -300 0 1 {name=lm12 lab=vdda}
+T {long L, low gate area} 720 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M3d
 L=16
-W=4
+W=3
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -202,14 +202,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -330 0 1 {name=l45 lab=vddb}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l46 lab=vpi}
-C {devices/lab_pin.sym} 1020 -270 0 1 {name=l47 lab=m4_1}
-C {devices/lab_pin.sym} 1020 -300 0 1 {name=l48 lab=vdda}
-T {long stack for matching} 960 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -300 0 0 {name=M4b
+C {devices/lab_pin.sym} 1020 -330 0 1 {name=lm13 lab=m3_3}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=lm14 lab=vpi}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=lm15 lab=vpi}
+C {devices/lab_pin.sym} 1020 -300 0 1 {name=lm16 lab=vdda}
+T {long L, low gate area} 960 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -300 0 0 {name=M4a
 L=16
-W=4
+W=3
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -218,14 +218,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 -330 0 1 {name=l49 lab=m4_1}
-C {devices/lab_pin.sym} 1220 -300 0 0 {name=l50 lab=vpi}
-C {devices/lab_pin.sym} 1260 -270 0 1 {name=l51 lab=m4_2}
-C {devices/lab_pin.sym} 1260 -300 0 1 {name=l52 lab=vdda}
-T {long stack for matching} 1200 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 -300 0 0 {name=M4c
+C {devices/lab_pin.sym} 1260 -330 0 1 {name=lm17 lab=vddb}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=lm18 lab=vpi}
+C {devices/lab_pin.sym} 1260 -270 0 1 {name=lm19 lab=m4_1}
+C {devices/lab_pin.sym} 1260 -300 0 1 {name=lm20 lab=vdda}
+T {long L, low gate area} 1200 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -300 0 0 {name=M4b
 L=16
-W=4
+W=3
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -234,11 +234,43 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 -330 0 1 {name=l53 lab=m4_2}
-C {devices/lab_pin.sym} 1460 -300 0 0 {name=l54 lab=vpi}
-C {devices/lab_pin.sym} 1500 -270 0 1 {name=l55 lab=vhi}
-C {devices/lab_pin.sym} 1500 -300 0 1 {name=l56 lab=vdda}
-T {long stack for matching} 1440 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 -330 0 1 {name=lm21 lab=m4_1}
+C {devices/lab_pin.sym} 1460 -300 0 0 {name=lm22 lab=vpi}
+C {devices/lab_pin.sym} 1500 -270 0 1 {name=lm23 lab=m4_2}
+C {devices/lab_pin.sym} 1500 -300 0 1 {name=lm24 lab=vdda}
+T {long L, low gate area} 1440 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -300 0 0 {name=M4c
+L=16
+W=3
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1740 -330 0 1 {name=lm25 lab=m4_2}
+C {devices/lab_pin.sym} 1700 -300 0 0 {name=lm26 lab=vpi}
+C {devices/lab_pin.sym} 1740 -270 0 1 {name=lm27 lab=m4_3}
+C {devices/lab_pin.sym} 1740 -300 0 1 {name=lm28 lab=vdda}
+T {long L, low gate area} 1680 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 -300 0 0 {name=M4d
+L=16
+W=3
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 -330 0 1 {name=lm29 lab=m4_3}
+C {devices/lab_pin.sym} 1940 -300 0 0 {name=lm30 lab=vpi}
+C {devices/lab_pin.sym} 1980 -270 0 1 {name=lm31 lab=vhi}
+C {devices/lab_pin.sym} 1980 -300 0 1 {name=lm32 lab=vdda}
+T {long L, low gate area} 1920 -255 0 0 0.2 0.2 {}
 T {beta-multiplier core, K = 8, cascoded K side} 240 -130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -40 0 0 {name=M1
 L=6
@@ -403,7 +435,7 @@ T {K = 8 units of M1} 2400 5 0 0 0.2 0.2 {}
 T {bias lines, unit devices at I_B / 5} 240 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 220 0 0 {name=MC1
 L=6
-W=12
+W=3.1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -414,73 +446,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 300 190 0 1 {name=l97 lab=vbp}
 C {devices/lab_pin.sym} 260 220 0 0 {name=l98 lab=vlo}
-C {devices/lab_pin.sym} 300 250 0 1 {name=l99 lab=nc_1}
+C {devices/lab_pin.sym} 300 250 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 300 220 0 1 {name=l100 lab=vss}
-T {stack of M1 units sets ratio} 240 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 220 0 0 {name=MC2
-L=6
-W=12
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 190 0 1 {name=l101 lab=nc_1}
-C {devices/lab_pin.sym} 500 220 0 0 {name=l102 lab=vlo}
-C {devices/lab_pin.sym} 540 250 0 1 {name=l103 lab=nc_2}
-C {devices/lab_pin.sym} 540 220 0 1 {name=l104 lab=vss}
-T {stack of M1 units sets ratio} 480 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 220 0 0 {name=MC3
-L=6
-W=12
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 190 0 1 {name=l105 lab=nc_2}
-C {devices/lab_pin.sym} 740 220 0 0 {name=l106 lab=vlo}
-C {devices/lab_pin.sym} 780 250 0 1 {name=l107 lab=nc_3}
-C {devices/lab_pin.sym} 780 220 0 1 {name=l108 lab=vss}
-T {stack of M1 units sets ratio} 720 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 220 0 0 {name=MC4
-L=6
-W=12
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 190 0 1 {name=l109 lab=nc_3}
-C {devices/lab_pin.sym} 980 220 0 0 {name=l110 lab=vlo}
-C {devices/lab_pin.sym} 1020 250 0 1 {name=l111 lab=nc_4}
-C {devices/lab_pin.sym} 1020 220 0 1 {name=l112 lab=vss}
-T {stack of M1 units sets ratio} 960 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 220 0 0 {name=MC5
-L=6
-W=12
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 190 0 1 {name=l113 lab=nc_4}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l114 lab=vlo}
-C {devices/lab_pin.sym} 1260 250 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 1260 220 0 1 {name=l116 lab=vss}
-T {stack of M1 units sets ratio} 1200 265 0 0 0.2 0.2 {}
+T {small gate keeps vlo fast} 240 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 220 0 0 {name=MBP
 L=8
 W=0.5
@@ -613,14 +581,14 @@ C {devices/lab_pin.sym} 1500 510 0 1 {name=l149 lab=sk2}
 C {devices/lab_pin.sym} 1500 480 0 1 {name=l150 lab=vss}
 T {no path in sleep} 1440 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1720 480 0 0 {name=RK
-L=500
+L=1100
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1720 450 0 1 {name=l151 lab=sk2}
 C {devices/lab_pin.sym} 1720 510 0 1 {name=l152 lab=vss}
 C {devices/lab_pin.sym} 1700 480 0 0 {name=l153 lab=vss}
-T {limits start-up current} 1680 525 0 0 0.2 0.2 {}
+T {sets start-up landing} 1680 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 480 0 0 {name=MBY
 L=1
 W=0.42

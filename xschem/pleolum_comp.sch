@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 220 -630 0 1 {name=lM1a_t lab=tail}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=lM1a_g lab=vbn}
 C {devices/lab_pin.sym} 220 -570 0 1 {name=lM1a_b lab=vss}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=lM1a_k lab=vss}
-T {unit sinks, 80 nA tail} 140 -540 0 0 0.2 0.2 {}
+T {unit sinks, 100 nA tail} 140 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -600 0 0 {name=M1b
 L=8
 W=0.5
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 540 -630 0 1 {name=lM1b_t lab=tail}
 C {devices/lab_pin.sym} 500 -600 0 0 {name=lM1b_g lab=vbn}
 C {devices/lab_pin.sym} 540 -570 0 1 {name=lM1b_b lab=vss}
 C {devices/lab_pin.sym} 540 -600 0 1 {name=lM1b_k lab=vss}
-T {unit sinks, 80 nA tail} 460 -540 0 0 0.2 0.2 {}
+T {unit sinks, 100 nA tail} 460 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -600 0 0 {name=M1c
 L=8
 W=0.5
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 860 -630 0 1 {name=lM1c_t lab=tail}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=lM1c_g lab=vbn}
 C {devices/lab_pin.sym} 860 -570 0 1 {name=lM1c_b lab=vss}
 C {devices/lab_pin.sym} 860 -600 0 1 {name=lM1c_k lab=vss}
-T {unit sinks, 80 nA tail} 780 -540 0 0 0.2 0.2 {}
+T {unit sinks, 100 nA tail} 780 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 -600 0 0 {name=M1d
 L=8
 W=0.5
@@ -77,9 +77,25 @@ C {devices/lab_pin.sym} 1180 -630 0 1 {name=lM1d_t lab=tail}
 C {devices/lab_pin.sym} 1140 -600 0 0 {name=lM1d_g lab=vbn}
 C {devices/lab_pin.sym} 1180 -570 0 1 {name=lM1d_b lab=vss}
 C {devices/lab_pin.sym} 1180 -600 0 1 {name=lM1d_k lab=vss}
-T {unit sinks, 80 nA tail} 1100 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 -600 0 0 {name=M2
-L=2
+T {unit sinks, 100 nA tail} 1100 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -600 0 0 {name=M1e
+L=8
+W=0.5
+nf=1 mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1500 -630 0 1 {name=lM1e_t lab=tail}
+C {devices/lab_pin.sym} 1460 -600 0 0 {name=lM1e_g lab=vbn}
+C {devices/lab_pin.sym} 1500 -570 0 1 {name=lM1e_b lab=vss}
+C {devices/lab_pin.sym} 1500 -600 0 1 {name=lM1e_k lab=vss}
+T {unit sinks, 100 nA tail} 1420 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -600 0 0 {name=M2
+L=3
 W=4
 nf=1 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -89,13 +105,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 -630 0 1 {name=lM2_t lab=d1}
-C {devices/lab_pin.sym} 1460 -600 0 0 {name=lM2_g lab=inp}
-C {devices/lab_pin.sym} 1500 -570 0 1 {name=lM2_b lab=tail}
-C {devices/lab_pin.sym} 1500 -600 0 1 {name=lM2_k lab=vss}
-T {weak inversion: high gm per nA} 1420 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -600 0 0 {name=M3
-L=2
+C {devices/lab_pin.sym} 1820 -630 0 1 {name=lM2_t lab=d1}
+C {devices/lab_pin.sym} 1780 -600 0 0 {name=lM2_g lab=inp}
+C {devices/lab_pin.sym} 1820 -570 0 1 {name=lM2_b lab=tail}
+C {devices/lab_pin.sym} 1820 -600 0 1 {name=lM2_k lab=vss}
+T {weak inversion, L=3 for matching} 1740 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -340 0 0 {name=M3
+L=3
 W=4
 nf=1 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -105,13 +121,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -630 0 1 {name=lM3_t lab=d2}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=lM3_g lab=inn}
-C {devices/lab_pin.sym} 1820 -570 0 1 {name=lM3_b lab=tail}
-C {devices/lab_pin.sym} 1820 -600 0 1 {name=lM3_k lab=vss}
-T {weak inversion: high gm per nA} 1740 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -340 0 0 {name=M4
-L=6
+C {devices/lab_pin.sym} 220 -370 0 1 {name=lM3_t lab=d2}
+C {devices/lab_pin.sym} 180 -340 0 0 {name=lM3_g lab=inn}
+C {devices/lab_pin.sym} 220 -310 0 1 {name=lM3_b lab=tail}
+C {devices/lab_pin.sym} 220 -340 0 1 {name=lM3_k lab=vss}
+T {weak inversion, L=3 for matching} 140 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -340 0 0 {name=M4
+L=7
 W=0.42
 nf=1 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -121,29 +137,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -370 0 1 {name=lM4_t lab=vdda}
-C {devices/lab_pin.sym} 180 -340 0 0 {name=lM4_g lab=d1}
-C {devices/lab_pin.sym} 220 -310 0 1 {name=lM4_b lab=d1}
-C {devices/lab_pin.sym} 220 -340 0 1 {name=lM4_k lab=vdda}
-T {long narrow lvt: low gm, matching} 140 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -340 0 0 {name=M5
-L=6
-W=0.42
-nf=1 mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 -370 0 1 {name=lM5_t lab=vdda}
-C {devices/lab_pin.sym} 500 -340 0 0 {name=lM5_g lab=d2}
-C {devices/lab_pin.sym} 540 -310 0 1 {name=lM5_b lab=d2}
-C {devices/lab_pin.sym} 540 -340 0 1 {name=lM5_k lab=vdda}
+C {devices/lab_pin.sym} 540 -370 0 1 {name=lM4_t lab=vdda}
+C {devices/lab_pin.sym} 500 -340 0 0 {name=lM4_g lab=d1}
+C {devices/lab_pin.sym} 540 -310 0 1 {name=lM4_b lab=d1}
+C {devices/lab_pin.sym} 540 -340 0 1 {name=lM4_k lab=vdda}
 T {long narrow lvt: low gm, matching} 460 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -340 0 0 {name=M6
-L=9
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -340 0 0 {name=M5
+L=7
 W=0.42
 nf=1 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -153,13 +153,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 -370 0 1 {name=lM6_t lab=vdda}
-C {devices/lab_pin.sym} 820 -340 0 0 {name=lM6_g lab=d2}
-C {devices/lab_pin.sym} 860 -310 0 1 {name=lM6_b lab=d1}
-C {devices/lab_pin.sym} 860 -340 0 1 {name=lM6_k lab=vdda}
-T {longer L sets feedback ratio} 780 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -340 0 0 {name=M7
-L=9
+C {devices/lab_pin.sym} 860 -370 0 1 {name=lM5_t lab=vdda}
+C {devices/lab_pin.sym} 820 -340 0 0 {name=lM5_g lab=d2}
+C {devices/lab_pin.sym} 860 -310 0 1 {name=lM5_b lab=d2}
+C {devices/lab_pin.sym} 860 -340 0 1 {name=lM5_k lab=vdda}
+T {long narrow lvt: low gm, matching} 780 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -340 0 0 {name=M6
+L=10.5
 W=0.42
 nf=1 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -169,126 +169,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 -370 0 1 {name=lM7_t lab=vdda}
-C {devices/lab_pin.sym} 1140 -340 0 0 {name=lM7_g lab=d1}
-C {devices/lab_pin.sym} 1180 -310 0 1 {name=lM7_b lab=d2}
-C {devices/lab_pin.sym} 1180 -340 0 1 {name=lM7_k lab=vdda}
+C {devices/lab_pin.sym} 1180 -370 0 1 {name=lM6_t lab=vdda}
+C {devices/lab_pin.sym} 1140 -340 0 0 {name=lM6_g lab=d2}
+C {devices/lab_pin.sym} 1180 -310 0 1 {name=lM6_b lab=d1}
+C {devices/lab_pin.sym} 1180 -340 0 1 {name=lM6_k lab=vdda}
 T {longer L sets feedback ratio} 1100 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 -340 0 0 {name=M8
-L=0.5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -340 0 0 {name=M7
+L=10.5
 W=0.42
-nf=1 mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1500 -370 0 1 {name=lM8_t lab=d1}
-C {devices/lab_pin.sym} 1460 -340 0 0 {name=lM8_g lab=out}
-C {devices/lab_pin.sym} 1500 -310 0 1 {name=lM8_b lab=hs}
-C {devices/lab_pin.sym} 1500 -340 0 1 {name=lM8_k lab=vss}
-T {steers hysteresis current} 1420 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -340 0 0 {name=M9
-L=0.5
-W=0.42
-nf=1 mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 -370 0 1 {name=lM9_t lab=d2}
-C {devices/lab_pin.sym} 1780 -340 0 0 {name=lM9_g lab=x}
-C {devices/lab_pin.sym} 1820 -310 0 1 {name=lM9_b lab=hs}
-C {devices/lab_pin.sym} 1820 -340 0 1 {name=lM9_k lab=vss}
-T {steers hysteresis current} 1740 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -80 0 0 {name=M10a
-L=20
-W=0.5
-nf=1 mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -110 0 1 {name=lM10a_t lab=hs}
-C {devices/lab_pin.sym} 180 -80 0 0 {name=lM10a_g lab=vbn}
-C {devices/lab_pin.sym} 220 -50 0 1 {name=lM10a_b lab=h1}
-C {devices/lab_pin.sym} 220 -80 0 1 {name=lM10a_k lab=vss}
-T {stack of sinks, about 2 nA} 140 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 -80 0 0 {name=M10b
-L=20
-W=0.5
-nf=1 mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 -110 0 1 {name=lM10b_t lab=h1}
-C {devices/lab_pin.sym} 500 -80 0 0 {name=lM10b_g lab=vbn}
-C {devices/lab_pin.sym} 540 -50 0 1 {name=lM10b_b lab=h2}
-C {devices/lab_pin.sym} 540 -80 0 1 {name=lM10b_k lab=vss}
-T {stack of sinks, about 2 nA} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -80 0 0 {name=M10c
-L=20
-W=0.5
-nf=1 mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 -110 0 1 {name=lM10c_t lab=h2}
-C {devices/lab_pin.sym} 820 -80 0 0 {name=lM10c_g lab=vbn}
-C {devices/lab_pin.sym} 860 -50 0 1 {name=lM10c_b lab=h3}
-C {devices/lab_pin.sym} 860 -80 0 1 {name=lM10c_k lab=vss}
-T {stack of sinks, about 2 nA} 780 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 -80 0 0 {name=M10d
-L=20
-W=0.5
-nf=1 mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 -110 0 1 {name=lM10d_t lab=h3}
-C {devices/lab_pin.sym} 1140 -80 0 0 {name=lM10d_g lab=vbn}
-C {devices/lab_pin.sym} 1180 -50 0 1 {name=lM10d_b lab=h4}
-C {devices/lab_pin.sym} 1180 -80 0 1 {name=lM10d_k lab=vss}
-T {stack of sinks, about 2 nA} 1100 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 -80 0 0 {name=M10e
-L=20
-W=0.5
-nf=1 mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1500 -110 0 1 {name=lM10e_t lab=h4}
-C {devices/lab_pin.sym} 1460 -80 0 0 {name=lM10e_g lab=vbn}
-C {devices/lab_pin.sym} 1500 -50 0 1 {name=lM10e_b lab=vss}
-C {devices/lab_pin.sym} 1500 -80 0 1 {name=lM10e_k lab=vss}
-T {stack of sinks, about 2 nA} 1420 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -80 0 0 {name=M11
-L=4
-W=0.84
 nf=1 mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
@@ -297,12 +185,140 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -110 0 1 {name=lM11_t lab=vdda}
-C {devices/lab_pin.sym} 1780 -80 0 0 {name=lM11_g lab=d2}
-C {devices/lab_pin.sym} 1820 -50 0 1 {name=lM11_b lab=x}
-C {devices/lab_pin.sym} 1820 -80 0 1 {name=lM11_k lab=vdda}
-T {short L: light load on d2} 1740 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 180 0 0 {name=M12a
+C {devices/lab_pin.sym} 1500 -370 0 1 {name=lM7_t lab=vdda}
+C {devices/lab_pin.sym} 1460 -340 0 0 {name=lM7_g lab=d1}
+C {devices/lab_pin.sym} 1500 -310 0 1 {name=lM7_b lab=d2}
+C {devices/lab_pin.sym} 1500 -340 0 1 {name=lM7_k lab=vdda}
+T {longer L sets feedback ratio} 1420 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -340 0 0 {name=M8
+L=0.5
+W=0.42
+nf=1 mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -370 0 1 {name=lM8_t lab=d1}
+C {devices/lab_pin.sym} 1780 -340 0 0 {name=lM8_g lab=out}
+C {devices/lab_pin.sym} 1820 -310 0 1 {name=lM8_b lab=hs}
+C {devices/lab_pin.sym} 1820 -340 0 1 {name=lM8_k lab=vss}
+T {steers hysteresis current} 1740 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -80 0 0 {name=M9
+L=0.5
+W=0.42
+nf=1 mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -110 0 1 {name=lM9_t lab=d2}
+C {devices/lab_pin.sym} 180 -80 0 0 {name=lM9_g lab=x}
+C {devices/lab_pin.sym} 220 -50 0 1 {name=lM9_b lab=hs}
+C {devices/lab_pin.sym} 220 -80 0 1 {name=lM9_k lab=vss}
+T {steers hysteresis current} 140 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -80 0 0 {name=M10a
+L=20
+W=0.5
+nf=1 mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 -110 0 1 {name=lM10a_t lab=hs}
+C {devices/lab_pin.sym} 500 -80 0 0 {name=lM10a_g lab=vbn}
+C {devices/lab_pin.sym} 540 -50 0 1 {name=lM10a_b lab=h1}
+C {devices/lab_pin.sym} 540 -80 0 1 {name=lM10a_k lab=vss}
+T {stack of sinks, about 2 nA} 460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -80 0 0 {name=M10b
+L=20
+W=0.5
+nf=1 mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 -110 0 1 {name=lM10b_t lab=h1}
+C {devices/lab_pin.sym} 820 -80 0 0 {name=lM10b_g lab=vbn}
+C {devices/lab_pin.sym} 860 -50 0 1 {name=lM10b_b lab=h2}
+C {devices/lab_pin.sym} 860 -80 0 1 {name=lM10b_k lab=vss}
+T {stack of sinks, about 2 nA} 780 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 -80 0 0 {name=M10c
+L=20
+W=0.5
+nf=1 mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -110 0 1 {name=lM10c_t lab=h2}
+C {devices/lab_pin.sym} 1140 -80 0 0 {name=lM10c_g lab=vbn}
+C {devices/lab_pin.sym} 1180 -50 0 1 {name=lM10c_b lab=h3}
+C {devices/lab_pin.sym} 1180 -80 0 1 {name=lM10c_k lab=vss}
+T {stack of sinks, about 2 nA} 1100 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -80 0 0 {name=M10d
+L=20
+W=0.5
+nf=1 mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1500 -110 0 1 {name=lM10d_t lab=h3}
+C {devices/lab_pin.sym} 1460 -80 0 0 {name=lM10d_g lab=vbn}
+C {devices/lab_pin.sym} 1500 -50 0 1 {name=lM10d_b lab=h4}
+C {devices/lab_pin.sym} 1500 -80 0 1 {name=lM10d_k lab=vss}
+T {stack of sinks, about 2 nA} 1420 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=M10e
+L=20
+W=0.5
+nf=1 mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -110 0 1 {name=lM10e_t lab=h4}
+C {devices/lab_pin.sym} 1780 -80 0 0 {name=lM10e_g lab=vbn}
+C {devices/lab_pin.sym} 1820 -50 0 1 {name=lM10e_b lab=vss}
+C {devices/lab_pin.sym} 1820 -80 0 1 {name=lM10e_k lab=vss}
+T {stack of sinks, about 2 nA} 1740 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 180 0 0 {name=M11
+L=4
+W=0.42
+nf=1 mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 150 0 1 {name=lM11_t lab=vdda}
+C {devices/lab_pin.sym} 180 180 0 0 {name=lM11_g lab=d2}
+C {devices/lab_pin.sym} 220 210 0 1 {name=lM11_b lab=x}
+C {devices/lab_pin.sym} 220 180 0 1 {name=lM11_k lab=vdda}
+T {small gate: light load on d2} 140 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 180 0 0 {name=M12a
 L=8
 W=0.5
 nf=1 mult=1
@@ -313,12 +329,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 150 0 1 {name=lM12a_t lab=x}
-C {devices/lab_pin.sym} 180 180 0 0 {name=lM12a_g lab=vbn}
-C {devices/lab_pin.sym} 220 210 0 1 {name=lM12a_b lab=vss}
-C {devices/lab_pin.sym} 220 180 0 1 {name=lM12a_k lab=vss}
-T {unit sinks, 60 nA} 140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 180 0 0 {name=M12b
+C {devices/lab_pin.sym} 540 150 0 1 {name=lM12a_t lab=x}
+C {devices/lab_pin.sym} 500 180 0 0 {name=lM12a_g lab=vbn}
+C {devices/lab_pin.sym} 540 210 0 1 {name=lM12a_b lab=vss}
+C {devices/lab_pin.sym} 540 180 0 1 {name=lM12a_k lab=vss}
+T {unit sinks, 40 nA} 460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 180 0 0 {name=M12b
 L=8
 W=0.5
 nf=1 mult=1
@@ -329,27 +345,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 150 0 1 {name=lM12b_t lab=x}
-C {devices/lab_pin.sym} 500 180 0 0 {name=lM12b_g lab=vbn}
-C {devices/lab_pin.sym} 540 210 0 1 {name=lM12b_b lab=vss}
-C {devices/lab_pin.sym} 540 180 0 1 {name=lM12b_k lab=vss}
-T {unit sinks, 60 nA} 460 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 180 0 0 {name=M12c
-L=8
-W=0.5
-nf=1 mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 150 0 1 {name=lM12c_t lab=x}
-C {devices/lab_pin.sym} 820 180 0 0 {name=lM12c_g lab=vbn}
-C {devices/lab_pin.sym} 860 210 0 1 {name=lM12c_b lab=vss}
-C {devices/lab_pin.sym} 860 180 0 1 {name=lM12c_k lab=vss}
-T {unit sinks, 60 nA} 780 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 860 150 0 1 {name=lM12b_t lab=x}
+C {devices/lab_pin.sym} 820 180 0 0 {name=lM12b_g lab=vbn}
+C {devices/lab_pin.sym} 860 210 0 1 {name=lM12b_b lab=vss}
+C {devices/lab_pin.sym} 860 180 0 1 {name=lM12b_k lab=vss}
+T {unit sinks, 40 nA} 780 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 180 0 0 {name=M13
 L=0.5
 W=0.42
