@@ -63,11 +63,11 @@ tt: netlists rtl
 
 corners: netlists rtl
 	signoff sim $(CONFIG) conversion --corner slow,typical,fast \
-	  --at vdd=$(VDD) --at temp=0,70 --out build/signoff/corners
+	  --at vdd=$(VDD) --at vddd=$(VDD) --at temp=0,70 --out build/signoff/corners
 
 mc: netlists rtl
 	signoff sim $(CONFIG) mismatch --corner $(call corner_name,$(CORNER)) \
-	  --at vdd=$(VDD) --at temp=$(TEMP) --samples 30 --out build/signoff/mc
+	  --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP) --samples 30 --out build/signoff/mc
 
 wake: netlists rtl
 	signoff sim $(CONFIG) wake --corner slow,typical,fast --out build/signoff/wake

@@ -82,8 +82,9 @@ column says whether that bench exists in this release.
      - other
      - Code window 75 to 135 at every corner, 95 to 105 us at typical.
        The PTAT law goes into the datasheet and the model.
-     - make corners at cap high and 70 C, cap low and 0 C
-     - the target exists; its runs are not recorded yet
+     - make corners at cap high and 70 C, cap low and 0 C (design notes,
+       Section 2)
+     - yes
    * - D8
      - The PMOS copy into R_DV was missing from the mismatch budget and
        adds about 1 % in weak inversion.

@@ -6,8 +6,9 @@ Pleolum design notes
 ====================
 
 Each entry is a failure met while building the first cut, with its cause
-and the fix taken. Attempts at a limit that is still missed are recorded in
-Section 2.
+and the fix taken. Section 2 gives the block benches at the corner
+crossings, and Section 3 records the attempts at limits that were missed on
+the way.
 
 1 Failures and fixes
 --------------------
@@ -49,6 +50,31 @@ Section 2.
        include.
      - Resistors are sky130_fd_pr__res_high_po with w=0.35.
 
+   * - The first bias (a separate PMOS copy of I_B into R_DV) took 40 us
+       at typical and 48 us at slow for dV to settle within 2 %.
+     - Its start-up overshot I_B about six times and the mirror gate
+       carried 2.5 pF, with a slow recovery tail.
+     - Replaced by a multiplier with R_DV in its own branch and a one-shot
+       start-up (0.35 % dV error 32 us after release at typical).
+   * - vbp stayed at vdda 32 us after release.
+     - One unit diode at 20 nA had to discharge about 1.6 pF of OTA gates.
+     - A pull-down on vbp while the start-up node is high.
+   * - A standard-Vt cascode on the K side with its gate on VLO put M2 in
+       triode, and dV fell to 315 mV.
+     - Not enough gate drive above M2's drain.
+     - Cascode W=64 L=1 with its gate on vbn.
+   * - The macro drew about 14 uA for 4 us after pd_a fell, so its mean
+       VDDA current from PD release to DONE was 1.28 uA.
+     - The vbp pull went through the single unit diode, and every unit of
+       the OTA (about 50 with the boost array) copied its current.
+     - The pull is shared by a replica of eight units that a switch
+       removes when the start-up ends. Warm-up mean 1.10 uA, conversion
+       mean 0.90 uA.
+   * - A start-up that injected into VLO left the block in its zero-current
+       state.
+     - The start-up node fell on VLO before the core had started.
+     - Rejected; the core is pulled through RK instead.
+
 1.2 Integrator amplifier
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -77,7 +103,41 @@ Section 2.
      - ln is ngspice's natural logarithm.
      - Renamed.
 
-1.3 Upper levels and benches
+1.3 Comparator
+^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Cross-coupled low-Vt loads with a ratio above 1 gave 0.7 to 3 us of
+       delay.
+     - The off side is driven to vdda and needs about 0.35 V of slow swing
+       before the feedback acts.
+     - The cross-coupled pair is 0.67 of the diode (set by L), and the
+       hysteresis is a small current steered by the output.
+   * - No clean trip at ff.
+     - A low-Vt pull-up in the output inverter leaked.
+     - Standard-Vt pull-up.
+   * - 1.9 nA of sleep current at ff, 70 C.
+     - The pd_a inverter at L=0.15 leaked.
+     - L=1, 0.04 nA.
+   * - A current-mirror first-stage load gave 2.8 us of delay and 20 mV of
+       kick on VHI.
+     - The mirror output swings to the rail and couples into VHI, which has
+       a 10 MOhm source.
+     - Diode and cross-coupled loads.
+   * - Offset sigma 7.2 mV at slow against a 2.5 mV budget.
+     - The short low-Vt loads had high transconductance against the pair.
+     - Long, narrow loads in strong inversion under a wide pair (Section 3).
+   * - Seeded mismatch runs were not repeatable.
+     - setseed in the control block does not reach the model's draws.
+     - .option seed=N in each run.
+
+1.4 Upper levels and benches
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 .. list-table::
@@ -103,6 +163,12 @@ Section 2.
        nanosecond.
      - The controller and its wrapper use a 1 ns time precision, so such
        steps fall inside one tick.
+   * - make corners at ff, 70 C, 1.5 V gave CODE 185 for a crossing time
+       of 104 us, and rst fell after 17 us of warm-up instead of 34.
+     - The input bridges had two thresholds. A clock edge that left one
+       timestep between them reached the RTL as 0 to x to 1, which Verilog
+       counts as two rising edges.
+     - One threshold at half of vddd on every input bridge.
    * - At time zero the operating point was found with pd_a and rst low,
        so the integrator starts saturated and IPD below ground.
      - d_cosim outputs are 0 until the RTL has run, and PD's asynchronous
@@ -121,8 +187,9 @@ Section 2.
 
 Each block's shortest bench was run once outside CI at the crossings the
 specification's ranges allow, with `make block` and the leaf netlists of this
-release. The comparator bench is fed from a bench bias, so its figures do not
-move with the passives. The table gives the main figure of each block.
+release. The comparator and OTA benches are fed from a bench bias, so their
+figures do not move with the passives. The table gives the main figures of
+each block.
 
 .. list-table::
    :header-rows: 1
@@ -133,48 +200,99 @@ move with the passives. The table gives the main figure of each block.
      - OTA precharge, VOUT - VLO at rst fall, ramp delay
      - Bias errors 32 us after release: dV, VLO, unit lines
    * - ss, 1.5 V, 0 C, passives high
-     - 0.90 us, 6.7 mV
+     - 1.00 us, 7.6 mV
      - 8.5 us, 0.30 mV, 0.34 us
-     - 0.08 %, 0.06 mV, 5.6 to 7.2 %
+     - 0.60 %, 0.27 mV, 1.3 to 1.5 %
    * - ss, 1.5 V, 0 C, passives low
-     - 0.90 us, 6.7 mV
+     - 1.00 us, 7.6 mV
      - 7.9 us, 0.30 mV, 0.32 us
-     - 0.13 %, 0.07 mV, 1.1 to 1.5 %
+     - 0.41 %, 0.18 mV, 1.1 to 1.4 %
    * - ff, 1.5 V, 70 C, passives low
-     - 0.97 us, 8.0 mV
+     - 1.09 us, 8.4 mV
      - 8.1 us, 0.53 mV, 0.33 us
-     - 0.14 %, 0.10 mV, 1.8 to 2.2 %
+     - 0.49 %, 0.28 mV, 1.4 to 1.6 %
    * - ff, 1.5 V, 70 C, passives high
-     - 0.97 us, 8.0 mV
+     - 1.09 us, 8.4 mV
      - 8.9 us, 0.53 mV, 0.34 us
-     - 0.80 %, 0.56 mV, 6.4 to 7.8 %
+     - 1.45 %, 0.82 mV, 3.7 to 4.3 %
    * - tt, 1.8 V, 70 C, passives high
-     - 0.98 us, 7.8 mV
+     - 1.08 us, 8.3 mV
      - 8.5 us, 0.27 mV, 0.33 us
-     - 0.87 %, 0.58 mV, 2.7 to 3.0 %
+     - 0.93 %, 0.52 mV, 2.5 to 2.9 %
    * - tt, 1.8 V, 0 C, passives low
-     - 0.90 us, 6.8 mV
+     - 1.02 us, 7.4 mV
      - 7.7 us, 0.25 mV, 0.27 us
-     - 0.24 %, 0.13 mV, 1.0 to 1.2 %
+     - 0.30 %, 0.13 mV, 1.0 to 1.2 %
 
-Every block works at every crossing. Two figures are worth noting. The
-comparator's delay stays near 0.9 to 1.0 us, three times the 0.3 us that the
-error budget allots (Pleolum architecture, Section 4). The unit currents on vbp and vbn are still 6 to
-8 % from final 32 us after release where the resistors are high, while I_B,
-dV and VLO are within 0.9 %. The unit lines bias only the OTA and the
-comparator, whose currents set their speed, not the conversion gain, so the
-wake figure of the sign-off (dV, VLO and VHI) does not include them. The
-reset switch measured 9.9 to 23.6 kOhm over the crossings (R_on * Cf at most
-0.054 us).
+Every block works at every crossing. Three figures are worth noting. The
+comparator's delay stays near 1.0 to 1.1 us, more than three times the
+0.3 us that the error budget allots (Pleolum architecture, Section 4), and
+Section 3.2 records why. The bias is slowest where the resistors are high
+and the temperature is 70 C: dV is 1.45 % and VLO 0.82 mV from final 32 us
+after release at ff, 1.5 V, against 2 % and the plan's 0.2 mV target for
+VLO. The unit currents on vbp and vbn are 4 % from final there. They bias
+only the OTA and the comparator, whose currents set speed and not the
+conversion gain, so the wake figure of the sign-off (dV, VLO and VHI) does
+not include them. The reset switch measured 9.9 to 23.6 kOhm over the
+crossings (R_on * Cf at most 0.054 us).
 
-3 Attempts at missed limits
----------------------------
+The whole macro was also run at 1.5 V on both supplies, at the three
+process corners with their passives and at 0 and 70 C
+(`make corners VDD=1.5`). The table gives the result of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Crossing time (us)
+     - CODE
+     - VDDA current (uA)
+     - VOUT - VLO (mV)
+   * - ss, passives high, 0 C
+     - 104.85
+     - 104
+     - 0.688
+     - 0.34
+   * - ss, passives high, 70 C
+     - 131.14
+     - 131
+     - 0.828
+     - 0.29
+   * - tt, 0 C
+     - 93.87
+     - 93
+     - 0.772
+     - 0.35
+   * - tt, 70 C
+     - 117.29
+     - 117
+     - 0.935
+     - 0.36
+   * - ff, passives low, 0 C
+     - 83.25
+     - 83
+     - 0.891
+     - 0.38
+   * - ff, passives low, 70 C
+     - 104.23
+     - 104
+     - 1.083
+     - 0.73
+
+The code stays inside 75 to 135 from cap high at 70 C to cap low at 0 C, as
+the PTAT law and the cap corners predict. The active current limit applies
+at typical only, and the fast, hot point draws 1.08 uA.
+
+3 Attempts at limits
+--------------------
 
 3.1 Mismatch of the crossing time
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The row asks for sigma over mean of the crossing time at 5 nA of at most
-0.0166666 at slow (ss, 1.5 V, 0 C, 30 fixed-seed samples). The spread comes
+0.0166666 at slow (ss, 1.5 V, 0 C, 30 fixed-seed samples). It was missed
+until attempts 8 and 9, and is met in this release. The spread comes
 from dV in the bias block, from the comparator's offset and from the OTA's
 offset. The attempts below are given in order, each with the run that
 measured it. Bias-only figures are sigma(dV)/dV at slow from seeded
@@ -221,8 +339,95 @@ mismatch runs of the bias block alone (mc_mm_switch=1).
      - Estimated 0.94 % with attempt 4, but alone it rings slowly at slow
        (dV 8.6 % off at release) and moves dV by 2.3 %.
 
+   * - 8
+     - Bias mirror stacks of 4 x W=3 L=16 (the same gate area as before at
+       longer L), the five-high vbp copy stack replaced by one W=3.1 L=6
+       device to take about 3 pF off VLO, and a start-up resistor RK of
+       1.1 mm.
+     - 1.115 % (150 samples). Wake is met at the three corners (VLO 0.30,
+       0.27 and 0.19 mV from final 32 us after release). RK from 0.25 to
+       1.5 mm was swept first; the slow corner passes only between about
+       1.0 and 1.1 mm, so this start-up has little margin at slow.
+   * - 9
+     - Comparator tail of five units (100 nA) and second stage of two (40
+       nA), pair W=4 L=3, loads W=0.42 L=7, cross-coupled W=0.42 L=10.5,
+       second-stage device W=0.42 L=4. The offset came mostly from the loads,
+       and a larger first-stage current lowers offset and delay together.
+     - Offset about 21 % lower on the same seeds (3.38 and 2.61 mV over two
+       40-sample runs). Delay 1.05, 1.00 and 1.10 us at typical, slow and
+       fast. Linearity 2.24 % worst at slow. Nine other sizings are recorded
+       in Section 3.2.
+
+Attempts 8 and 9 together bring the row to 0.013674 on its 30 samples at
+slow (signoff sim, mismatch bench). With the comparator of attempt 3 and the
+bias of attempt 8 the same samples give 0.015377.
+
 Analysis of attempts 4 to 7 (per-device threshold steps at slow, 1.22 % in
 all) shows that every way of buying PMOS matching lowers the mirror's
 transconductance against its gate capacitance, and the inner mirror gate is
-the slow node of the wake-up. A start-up whose pull follows I_B instead of
-the mirror gate voltage is the open route.
+the slow node of the wake-up. Attempt 8 kept the mirror's gate area and
+lengthened its devices, and unloaded VLO so that the rest of the loop
+settles sooner. Its start-up still scales with the mirror gate voltage,
+which differs by a factor of two between typical and slow. A start-up
+whose pull follows I_B would give the slow corner more margin.
+
+3.2 Comparator delay
+^^^^^^^^^^^^^^^^^^^^
+
+The error budget of the plan allots 0.3 us to the comparator at 10 mV/us.
+The comparator trades delay against offset almost one for one at its
+current (offset roughly in 1/L of the loads, delay roughly in L^1.5), and
+the mismatch row needs the offset. Linearity, which a constant delay bends
+by about 1.65 % per microsecond, is met at every corner with the delay
+below. The table lists the sizings measured (delay at 10 mV/us at typical,
+slow and fast, and offset as a relative figure from per-device threshold
+steps on which the chosen design of attempt 3 scores 4.07).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - Variant
+     - Sizes changed from attempt 3
+     - Delay (us)
+     - Offset figure
+   * - A
+     - pair 4/3, loads 0.42/7, cross-coupled 0.42/10.5
+     - 1.06, 1.01, 1.12
+     - 3.64
+   * - B
+     - A with pair 4/4
+     - 1.12, 1.08, 1.17
+     - 3.64 (kick 5.5 mV)
+   * - C
+     - pair 4/3, loads 0.42/8, cross-coupled 0.42/12
+     - 1.13, 1.07, 1.21
+     - 3.37
+   * - D
+     - chosen: A with 100 nA tail, 40 nA second stage, M11 0.42/4
+     - 1.05, 1.00, 1.10
+     - 3.53
+   * - E
+     - D with loads 0.42/8, cross-coupled 0.42/12
+     - 1.10, 1.04, 1.17
+     - 3.20 (linearity 2.52 % at slow)
+   * - F
+     - A with cross-coupled L=9 (ratio 0.78)
+     - 1.17, 1.15, 1.21
+     - 3.64
+   * - G
+     - E with cross-coupled L=14 (ratio 0.57)
+     - 1.08, 1.03, 1.16
+     - 3.35 (trip shift 14.5 mV)
+   * - H
+     - E with M11 0.84/8
+     - 1.27, 1.21, 1.35
+     - 2.97
+   * - I
+     - E with cross-coupled L=14, M11 0.63/6
+     - 1.19, 1.14, 1.23
+     - 3.08
+   * - J
+     - D with cross-coupled L=12, M11 0.63/6
+     - 1.13, 1.10, 1.18
+     - 3.40

@@ -23,8 +23,10 @@ Actl [clk_d pd_d trip_d] [rst_d pd_a_d done_d
 Aout [rst_d pd_a_d done_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
 +    [rst_x pd_a_x done_x c11_x c10_x c9_x c8_x c7_x c6_x c5_x c4_x c3_x c2_x c1_x c0_x] ctrl_out
 
+* One threshold on the way in: a bridge input between two thresholds reads
+* as unknown, and the RTL takes 0 to x and x to 1 as two rising clock edges.
 .model pleolum_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pleolum_ctrl.vvp"]
-.model ctrl_in  adc_bridge in_low={0.4*vddd} in_high={0.6*vddd}
+.model ctrl_in  adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model ctrl_out dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 * ----------------------------------------------------------------- outputs

@@ -48,12 +48,29 @@ periods after PD falls.
 ## 2 Results
 
 The table gives the figures of the last whole sign-off run
-(`signoff run signoff/pleolum.toml`), all from the transistor-level
-schematics of the leaf cells with estimated wire loads, and the controller's
-RTL in Icarus through ngspice's d_cosim. Nothing in this release is drawn,
-so no figure comes from an extracted layout yet.
+(`signoff run signoff/pleolum.toml`, through `bash .ci/run` in a fresh
+clone), all from the transistor-level schematics of the leaf cells with
+estimated wire loads, and the controller's RTL in Icarus through ngspice's
+d_cosim. Nothing in this release is drawn, so no figure comes from an
+extracted layout yet. The rows that have no bench yet stand in the pending
+list, so the verdict is SIGNOFF OPEN, which is not a sign-off.
 
-RESULTS_TABLE
+| Row                   | Limit            | Measured                    | Corners        | Status    |
+|-----------------------|------------------|-----------------------------|----------------|-----------|
+| conversion_typical    | 95 to 105 us     | 103.4 us                    | typical        | met       |
+| conversion (CODE)     | 75 to 135        | 103 to 104                  | all three      | met       |
+| active_current        | at most 1.0 uA   | 0.912 uA                    | typical        | met       |
+| linearity             | at most 3 %      | 1.55 to 2.24 %              | all three      | met       |
+| mismatch (sigma/mean) | at most 0.016667 | 0.013674, 30 samples        | slow           | met       |
+| stability_integrating | at least 55 deg  | 83.8 to 86.7 deg            | all three      | met       |
+| stability_reset       | at least 55 deg  | 63.1 to 63.2 deg            | all three      | met       |
+| wake_bias             | at most 2 %      | 0.14 to 0.64 %              | all, 2 ramps   | met       |
+| wake_release          | at most 40 us    | 34.2 to 34.8 us             | all, 2 ramps   | met       |
+| sleep_current         | at most 10 nA    | 0.50 nA                     | fast           | met       |
+| logic_bench           | 0 failures       | 0 of 60 checks              | once           | met       |
+| logic_reset           | 0 unknowns       | 0                           | once           | met       |
+| model_agreement       | at most 2 %      | no model yet                |                | open      |
+| flow rows             | slack, routing   | no flow yet                 |                | open      |
 
 Rows that are not met yet, and parts of the specification not built yet, are
 listed in `signoff/pending` with their measured figures.
