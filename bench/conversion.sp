@@ -83,7 +83,8 @@ echo "vout_minus_vlo_mv = $&vout_minus_vlo_mv"
 echo "vlo_drift_mv = $&vlo_drift_mv"
 echo "vhi_drift_mv = $&vhi_drift_mv"
 echo "dv_mv = $&dv_mv"
-echo "vlo_mv = $&vlo_rst"
+let vlo_mv = vlo_rst * 1e3
+echo "vlo_mv = $&vlo_mv"
 echo "release_us = $&release_us"
 .endc
 .end
