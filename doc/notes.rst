@@ -234,7 +234,8 @@ VLO. The unit currents on vbp and vbn are 4 % from final there. They bias
 only the OTA and the comparator, whose currents set speed and not the
 conversion gain, so the wake figure of the sign-off (dV, VLO and VHI) does
 not include them. The reset switch measured 9.9 to 23.6 kOhm over the
-crossings (R_on * Cf at most 0.054 us).
+crossings with its source at 0.45 V, and 30.5 kOhm at slow with its source
+at 0.5 V, near the slow VLO (R_on * Cf at most 0.07 us).
 
 The whole macro was also run at 1.5 V on both supplies, at the three
 process corners with their passives and at 0 and 70 C

@@ -6,7 +6,7 @@ S {}
 E {}
 T {pleolum_reset.sch -- integrator reset switch} 0 -420 0 0 0.4 0.4 {}
 L 4 0 -380 600 -380 {}
-T {R_on 11 to 31 kOhm, about 1 fC to Cf;
+T {R_on 10 to 31 kOhm, about 1 fC to Cf;
 L=0.8 keeps leakage off SUM at ff 70 C} 360 -290 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 60 -300 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} 60 -270 0 0 {name=p2 lab=b}
