@@ -17,7 +17,10 @@ Vpd     pd_a  0  0
 Xbias   vdda 0 pd_a vbp vbn vlo vhi pleolum_bias
 
 Xota    vdda 0 pd_a vbp vlo sum vo pleolum_ota
-XCF     sum vf sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 mf=1 m=1
+XCF1    sum vf sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
+XCF2    sum vf sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
+XCF3    sum vf sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
+XCF4    sum vf sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 Xrst    sum vf rst 0 pleolum_reset
 XRIN    ipd sum 0 sky130_fd_pr__res_high_po w=0.35 l=129 mult=1 m=1
 Xcomp   vdda 0 pd_a vbn vf vhi trip pleolum_comp
@@ -34,6 +37,13 @@ Cwire   vf    0     60f
 Cipd    ipd   0     20f
 Ctrip   trip  0     5f
 .ends
+
+* Leaf schematics with their estimated wire loads. The drawn core's
+* extraction holds no separate amplifier, so this bench keeps the loop on the
+* schematic at every corner.
+.include ../build/xschem/pleolum_ota.spice
+.include ../build/xschem/pleolum_comp.spice
+.include ../build/xschem/pleolum_reset.spice
 
 * ---------------------------------------------------------------- circuits
 * Integrating at the middle and both ends of the output range, and in reset.

@@ -683,35 +683,40 @@ C {devices/capa.sym} 280 740 0 0 {name=CW1
 m=1
 value=5f
 footprint=1206
-device="wire load"}
+device="wire load"
+lvs_ignore=open}
 C {devices/lab_pin.sym} 280 710 0 1 {name=l169 lab=vpi}
 C {devices/lab_pin.sym} 280 770 0 1 {name=l170 lab=vss}
 C {devices/capa.sym} 440 740 0 0 {name=CW2
 m=1
 value=5f
 footprint=1206
-device="wire load"}
+device="wire load"
+lvs_ignore=open}
 C {devices/lab_pin.sym} 440 710 0 1 {name=l171 lab=vbp}
 C {devices/lab_pin.sym} 440 770 0 1 {name=l172 lab=vss}
 C {devices/capa.sym} 600 740 0 0 {name=CW3
 m=1
 value=5f
 footprint=1206
-device="wire load"}
+device="wire load"
+lvs_ignore=open}
 C {devices/lab_pin.sym} 600 710 0 1 {name=l173 lab=vbn}
 C {devices/lab_pin.sym} 600 770 0 1 {name=l174 lab=vss}
 C {devices/capa.sym} 760 740 0 0 {name=CW4
 m=1
 value=5f
 footprint=1206
-device="wire load"}
+device="wire load"
+lvs_ignore=open}
 C {devices/lab_pin.sym} 760 710 0 1 {name=l175 lab=vlo}
 C {devices/lab_pin.sym} 760 770 0 1 {name=l176 lab=vss}
 C {devices/capa.sym} 920 740 0 0 {name=CW5
 m=1
 value=5f
 footprint=1206
-device="wire load"}
+device="wire load"
+lvs_ignore=open}
 C {devices/lab_pin.sym} 920 710 0 1 {name=l177 lab=vhi}
 C {devices/lab_pin.sym} 920 770 0 1 {name=l178 lab=vss}
 T {st is precharged high in sleep. On release MST pulls the mirror gate down through RK and MBY} 240 860 0 0 0.3 0.3 {}

@@ -526,14 +526,14 @@ C {devices/lab_pin.sym} 500 700 0 0 {name=lM23_g lab=pd_a}
 C {devices/lab_pin.sym} 540 730 0 1 {name=lM23_b lab=vss}
 C {devices/lab_pin.sym} 540 700 0 1 {name=lM23_k lab=vss}
 T {out clamp to vss} 460 760 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 200 1060 0 0 {name=C1 gnd=vss value=3f m=1}
+C {devices/parax_cap.sym} 200 1060 0 0 {name=C1 gnd=vss value=3f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 200 1050 0 0 {name=lc1 lab=d1}
-C {devices/parax_cap.sym} 360 1060 0 0 {name=C2 gnd=vss value=3f m=1}
+C {devices/parax_cap.sym} 360 1060 0 0 {name=C2 gnd=vss value=3f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 360 1050 0 0 {name=lc2 lab=d2}
-C {devices/parax_cap.sym} 520 1060 0 0 {name=C3 gnd=vss value=2f m=1}
+C {devices/parax_cap.sym} 520 1060 0 0 {name=C3 gnd=vss value=2f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 520 1050 0 0 {name=lc3 lab=x}
-C {devices/parax_cap.sym} 680 1060 0 0 {name=C4 gnd=vss value=3f m=1}
+C {devices/parax_cap.sym} 680 1060 0 0 {name=C4 gnd=vss value=3f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 680 1050 0 0 {name=lc4 lab=tail}
-C {devices/parax_cap.sym} 840 1060 0 0 {name=C5 gnd=vss value=5f m=1}
+C {devices/parax_cap.sym} 840 1060 0 0 {name=C5 gnd=vss value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 840 1050 0 0 {name=lc5 lab=out}
 T {wire load estimates} 200 1100 0 0 0.2 0.2 {}

@@ -251,20 +251,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -350 0 0 {name=CC model=cap_mim_m3_1 W=9 L
 C {devices/lab_pin.sym} 600 -380 0 0 {name=l60 lab=cz}
 C {devices/lab_pin.sym} 600 -320 0 0 {name=l61 lab=out}
 T {0.17 pF, GBW near 1.8 MHz} 640 -370 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 100 50 0 0 {name=CW1 gnd=vss value=5f m=1}
+C {devices/parax_cap.sym} 100 50 0 0 {name=CW1 gnd=vss value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 100 40 0 0 {name=l62 lab=tail}
-C {devices/parax_cap.sym} 220 50 0 0 {name=CW2 gnd=vss value=3f m=1}
+C {devices/parax_cap.sym} 220 50 0 0 {name=CW2 gnd=vss value=3f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 220 40 0 0 {name=l63 lab=o1}
-C {devices/parax_cap.sym} 340 50 0 0 {name=CW3 gnd=vss value=3f m=1}
+C {devices/parax_cap.sym} 340 50 0 0 {name=CW3 gnd=vss value=3f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 340 40 0 0 {name=l64 lab=d2}
-C {devices/parax_cap.sym} 460 50 0 0 {name=CW4 gnd=vss value=5f m=1}
+C {devices/parax_cap.sym} 460 50 0 0 {name=CW4 gnd=vss value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 460 40 0 0 {name=l65 lab=out}
-C {devices/parax_cap.sym} 580 50 0 0 {name=CW5 gnd=vss value=3f m=1}
+C {devices/parax_cap.sym} 580 50 0 0 {name=CW5 gnd=vss value=3f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 580 40 0 0 {name=l66 lab=inn}
-C {devices/parax_cap.sym} 700 50 0 0 {name=CW6 gnd=vss value=3f m=1}
+C {devices/parax_cap.sym} 700 50 0 0 {name=CW6 gnd=vss value=3f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 700 40 0 0 {name=l67 lab=inp}
-C {devices/parax_cap.sym} 820 50 0 0 {name=CW7 gnd=vss value=2f m=1}
+C {devices/parax_cap.sym} 820 50 0 0 {name=CW7 gnd=vss value=2f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 820 40 0 0 {name=l68 lab=gb}
-C {devices/parax_cap.sym} 940 50 0 0 {name=CW8 gnd=vss value=2f m=1}
+C {devices/parax_cap.sym} 940 50 0 0 {name=CW8 gnd=vss value=2f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 940 40 0 0 {name=l69 lab=cz}
 T {estimated wire loads} 100 80 0 0 0.2 0.2 {}
