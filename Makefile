@@ -26,7 +26,7 @@ VDD    ?= 1.8
 
 corner_name = $(if $(filter ss,$(1)),slow,$(if $(filter ff,$(1)),fast,typical))
 
-.PHONY: all netlists rtl logic test check tt corners mc wake block clean layout pex model flow sweep
+.PHONY: all netlists rtl logic test check tt corners mc wake block crossings clean layout pex model flow sweep
 
 all: netlists rtl
 
@@ -85,16 +85,33 @@ mc: netlists rtl
 wake: netlists rtl
 	signoff sim $(CONFIG) wake --corner slow,typical,fast --out build/signoff/wake
 
+# ----------------------------------------------------------------- drawn core
+# The core is drawn afresh on every call, so that a changed script or device
+# table always reaches the GDS that signoff reads.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/pleolum_core.tcl < /dev/null > magic.log 2>&1; \
+	  test -s pleolum_core.gds || { grep -i -B2 -A8 "error\|clash" magic.log; exit 1; }
+	@grep "^pleolum_core:" build/layout/magic.log
+
+pex: layout netlists
+	signoff extract signoff/pleolum_core.toml pleolum_core
+	signoff sim signoff/pleolum_core.toml core --corner typical --out build/signoff/pex
+
 # ----------------------------------------------------------------- not built yet
 # These parts stand in signoff/pending, and each target fails until it exists.
-layout pex model flow sweep:
+model flow sweep:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # ----------------------------------------------------------------- checks
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists rtl test
+check: netlists rtl layout test
+	signoff run signoff/pleolum_core.toml
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------- block benches
@@ -121,10 +138,31 @@ block: $(USE) $(HEADER)
 	@test -n "$(DECK)" || { echo "DECK is not set"; exit 1; }
 	@mkdir -p $(RUN_DIR)
 	@{ head -n 1 $(DECK); echo ".include $(abspath $(HEADER))"; \
-	   for c in $(USE); do echo ".include $(abspath $$c)"; done; \
+	   for c in $(abspath $(USE)); do echo ".include $$c"; done; \
 	   tail -n +2 $(DECK); } > $(RUN_DIR)/run.sp
 	@cd $(RUN_DIR) && ngspice -b run.sp > run.log 2>&1; status=$$?; \
 	  grep -E '^[a-z_A-Z0-9.]+ *= *[-+0-9.eE]+' run.log; exit $$status
+
+# ----------------------------------------------------------------- corner crossings
+# Each block's shortest bench at the crossings that the supply and
+# temperature ranges allow: corner_res_cap_temp_vdd. Results are collected in
+# build/crossings/summary.txt in a fixed order.
+CROSSINGS      := ss_high_high_0_1.5 ss_low_low_0_1.5 ff_low_low_70_1.5 \
+                  ff_high_high_70_1.5 tt_high_high_70_1.8 tt_low_low_0_1.8
+BLOCK_BENCHES  := comp_ramp ota_precharge bias_release reset_ron
+CROSSING_RUNS  := $(foreach p,$(CROSSINGS),$(foreach b,$(BLOCK_BENCHES),build/crossings/$(b)@$(p).txt))
+
+crossings: $(CROSSING_RUNS)
+	@for point in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
+	  echo "== $$bench at $$point"; cat build/crossings/$$bench@$$point.txt; done; done \
+	  | tee build/crossings/summary.txt
+
+build/crossings/%.txt: $(USE)
+	@mkdir -p build/crossings
+	@bench=$$(echo $* | cut -d@ -f1); point=$$(echo $* | cut -d@ -f2); \
+	  IFS=_ read corner res cap temp vdd <<< "$$point"; \
+	  $(MAKE) -s block DECK=bench/block/$$bench.sp CORNER=$$corner RES=$$res CAP=$$cap \
+	    TEMP=$$temp VDD=$$vdd > $@.part && mv $@.part $@
 
 clean:
 	rm -rf build

@@ -47,12 +47,25 @@ let t_cross_us = (t_trip - t_rst_fall) * 1e6
 echo "t_cross_us = $&t_cross_us"
 
 * CODE as read just after DONE rises
+* Each bit is sliced at half of VDDD before the sum. The outputs settle a
+* fraction of a millivolt below the rail, and a summed level would read a
+* true 4095 as 4094.
 let t_read = t_done + 50n
-let bits = v(code11)*2048 + v(code10)*1024 + v(code9)*512 + v(code8)*256 + v(code7)*128 + v(code6)*64
-let bits = bits + v(code5)*32 + v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0)
-meas tran code_level find bits at=t_read
-let code = floor(code_level / vddd_level + 0.5)
+let half = vddd_level / 2
+let bits = (v(code11) gt half) * 2048 + (v(code10) gt half) * 1024 + (v(code9) gt half) * 512
+let bits = bits + (v(code8) gt half) * 256 + (v(code7) gt half) * 128 + (v(code6) gt half) * 64
+let bits = bits + (v(code5) gt half) * 32 + (v(code4) gt half) * 16 + (v(code3) gt half) * 8
+let bits = bits + (v(code2) gt half) * 4 + (v(code1) gt half) * 2 + (v(code0) gt half)
+meas tran code find bits at=t_read
 echo "code = $&code"
+
+* comparator delay in the macro, from VOUT passing VHI to TRIP
+* VOUT can start anywhere before the clamps act, so the search is held off
+* until reset release.
+let vout_over = v(xdut.xafe.vout) - v(xdut.xafe.vhi) - 10 * (time lt t_rst_fall)
+meas tran t_vhi when vout_over=0 rise=1
+let comp_delay_us = (t_trip - t_vhi) * 1e6
+echo "comp_delay_us = $&comp_delay_us"
 
 * VDDA current from PD release to DONE
 meas tran i_vdda_mean avg vdda#branch from=t_pd to=t_done
@@ -78,11 +91,13 @@ let vout_minus_vlo_mv = (vout_rst - vlo_rst) * 1e3
 let vlo_drift_mv = (vlo_trip - vlo_rst) * 1e3
 let vhi_drift_mv = (vhi_trip - vhi_rst) * 1e3
 let dv_mv = (vhi_rst - vlo_rst) * 1e3
+let dv_drift_pct = ((vhi_trip - vlo_trip) / (vhi_rst - vlo_rst) - 1) * 100
 let release_us = (t_rst_fall - t_pd) * 1e6
 echo "vout_minus_vlo_mv = $&vout_minus_vlo_mv"
 echo "vlo_drift_mv = $&vlo_drift_mv"
 echo "vhi_drift_mv = $&vhi_drift_mv"
 echo "dv_mv = $&dv_mv"
+echo "dv_drift_pct = $&dv_drift_pct"
 let vlo_mv = vlo_rst * 1e3
 echo "vlo_mv = $&vlo_mv"
 echo "release_us = $&release_us"

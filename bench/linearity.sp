@@ -31,7 +31,9 @@ Xbuf_trip trip 0 0 vddd vddd trip_out sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save rst trip
+save rst trip xdut.vout xdut.vhi
+set delay_max = 0
+set delay_min = 1e9
 foreach current 2.000e-9 2.584e-9 3.338e-9 4.312e-9 5.572e-9 7.197e-9 9.298e-9 1.201e-8 1.551e-8 2.000e-8
   alterparam iph = $current
   reset
@@ -42,6 +44,20 @@ foreach current 2.000e-9 2.584e-9 3.338e-9 4.312e-9 5.572e-9 7.197e-9 9.298e-9 1
   meas tran t_trip when trip_converting=0.9 rise=1
   let t_cross_us = (t_trip - t_rst) * 1e6
   echo "point $current $&t_cross_us"
+
+  * comparator delay, from VOUT passing VHI to TRIP
+  let vout_over = v(xdut.vout) - v(xdut.vhi) - 10 * (time lt t_rst)
+  meas tran t_vhi when vout_over=0 rise=1
+  let comp_delay_us = (t_trip - t_vhi) * 1e6
+  echo "delay $current $&comp_delay_us"
+  if comp_delay_us > $delay_max
+    set delay_max = "$&comp_delay_us"
+  end
+  if comp_delay_us < $delay_min
+    set delay_min = "$&comp_delay_us"
+  end
 end
+echo "comp_delay_max_us = $delay_max"
+echo "comp_delay_min_us = $delay_min"
 .endc
 .end

@@ -10,20 +10,27 @@
 Xrin  ipd sum vss sky130_fd_pr__res_high_po w=0.35 l=129 mult=1 m=1
 
 * integrator
-Xota  vdda vss pd_a vbp vlo sum vout pleolum_ota
+Xota  vdda vss pd_a vbp vlo sum vout gb pleolum_ota
 
 * feedback capacitor, 2 pF as four units of 0.5 pF
 * Each unit is the layout's own plate, well under the 30 um that the MIM
 * generator draws, so the perimeter term simulated is the one drawn. Top
-* plates on the summing node.
-Xcf1  sum vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
-Xcf2  sum vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
-Xcf3  sum vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
-Xcf4  sum vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
+* plates on cft, bottom plates on the driven output.
+Xcf1  cft vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
+Xcf2  cft vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
+Xcf3  cft vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
+Xcf4  cft vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
+
+* delay compensation, 800 kOhm in series with Cf
+* At reset release VOUT steps by I * R_S, which advances the trip by
+* R_S * Cf (1.6 us) at every current and cancels most of the comparator's
+* and the loop's constant delay. R_S and Cf are both high at the slow
+* corner, where the comparator is slowest.
+Xrs   sum cft vss sky130_fd_pr__res_high_po w=0.35 l=862 mult=1 m=1
 
 Xrst  sum vout rst vss pleolum_reset
 
 * comparator
-Xcomp vdda vss pd_a vbn vout vhi trip pleolum_comp
+Xcomp vdda vss pd_a vbn vout vhi trip gb pleolum_comp
 
 .ends pleolum_core

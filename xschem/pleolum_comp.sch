@@ -14,6 +14,7 @@ C {devices/ipin.sym} 40 -710 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} 40 -680 0 0 {name=p5 lab=inp}
 C {devices/ipin.sym} 40 -650 0 0 {name=p6 lab=inn}
 C {devices/opin.sym} 40 -620 0 0 {name=p7 lab=out}
+C {devices/ipin.sym} 40 -590 0 0 {name=p8 lab=force_n}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=M1a
 L=8
 W=0.5
@@ -526,6 +527,22 @@ C {devices/lab_pin.sym} 500 700 0 0 {name=lM23_g lab=pd_a}
 C {devices/lab_pin.sym} 540 730 0 1 {name=lM23_b lab=vss}
 C {devices/lab_pin.sym} 540 700 0 1 {name=lM23_k lab=vss}
 T {out clamp to vss} 460 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 700 0 0 {name=M24
+L=1
+W=0.42
+nf=1 mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 670 0 1 {name=lM24_t lab=vdda}
+C {devices/lab_pin.sym} 820 700 0 0 {name=lM24_g lab=force_n}
+C {devices/lab_pin.sym} 860 730 0 1 {name=lM24_b lab=d2}
+C {devices/lab_pin.sym} 860 700 0 1 {name=lM24_k lab=vdda}
+T {over range: lifts d2, M16 latches} 780 760 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 200 1060 0 0 {name=C1 gnd=vss value=3f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 200 1050 0 0 {name=lc1 lab=d1}
 C {devices/parax_cap.sym} 360 1060 0 0 {name=C2 gnd=vss value=3f m=1 lvs_ignore=open}
@@ -537,3 +554,7 @@ C {devices/lab_pin.sym} 680 1050 0 0 {name=lc4 lab=tail}
 C {devices/parax_cap.sym} 840 1060 0 0 {name=C5 gnd=vss value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 840 1050 0 0 {name=lc5 lab=out}
 T {wire load estimates} 200 1100 0 0 0.2 0.2 {}
+T {force_n is the OTA's boost gate, which falls when the integrator can no longer hold its input at VLO.} 200 1160 0 0 0.3 0.3 {}
+T {M24 then lifts d2 and the output reports a trip, so a photocurrent beyond the OTA's drive reads} 200 1190 0 0 0.3 0.3 {}
+T {as over range (CODE 0) instead of dark. It acts about 0.9 V below vdda, and force_n sits within} 200 1220 0 0 0.3 0.3 {}
+T {0.1 V of vdda while the integrator holds its input.} 200 1250 0 0 0.3 0.3 {}

@@ -14,6 +14,7 @@ C {devices/ipin.sym} 60 -870 0 0 {name=p4 lab=vbp}
 C {devices/ipin.sym} 60 -840 0 0 {name=p5 lab=inp}
 C {devices/ipin.sym} 60 -810 0 0 {name=p6 lab=inn}
 C {devices/opin.sym} 60 -780 0 0 {name=p7 lab=out}
+C {devices/opin.sym} 60 -750 0 0 {name=p8 lab=gb}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -700 0 0 {name=MT[10:0]
 L=8
 W=0.5
@@ -222,6 +223,22 @@ C {devices/lab_pin.sym} 980 -100 0 0 {name=l50 lab=pd_a}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l52 lab=vss}
 T {output clamp, minimum width} 1100 -95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=MG
+L=1
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -130 0 1 {name=l70 lab=gb}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=l71 lab=pd_a}
+C {devices/lab_pin.sym} 1520 -70 0 1 {name=l72 lab=vss}
+C {devices/lab_pin.sym} 1520 -100 0 1 {name=l73 lab=vss}
+T {holds gb low in sleep, boost armed for wake} 1600 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MK
 L=1
 W=0.42
@@ -263,8 +280,8 @@ C {devices/parax_cap.sym} 580 50 0 0 {name=CW5 gnd=vss value=3f m=1 lvs_ignore=o
 C {devices/lab_pin.sym} 580 40 0 0 {name=l66 lab=inn}
 C {devices/parax_cap.sym} 700 50 0 0 {name=CW6 gnd=vss value=3f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 700 40 0 0 {name=l67 lab=inp}
-C {devices/parax_cap.sym} 820 50 0 0 {name=CW7 gnd=vss value=2f m=1 lvs_ignore=open}
+C {devices/parax_cap.sym} 820 50 0 0 {name=CW7 gnd=vss value=25f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 820 40 0 0 {name=l68 lab=gb}
 C {devices/parax_cap.sym} 940 50 0 0 {name=CW8 gnd=vss value=2f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 940 40 0 0 {name=l69 lab=cz}
-T {estimated wire loads} 100 80 0 0 0.2 0.2 {}
+T {estimated wire loads, gb routed to the comparator} 100 80 0 0 0.2 0.2 {}

@@ -30,7 +30,7 @@ Rp   inp_src inp  1k
 Rn   inn_src inn  10Meg
 Cn   inn     0    10f
 Rpd  pd_src  pd_a 1k
-Xdut vdda 0 pd_a vbn inp inn out pleolum_comp
+Xdut vdda 0 pd_a vbn inp inn out vdda pleolum_comp
 Xbuf out vddd 0 buf_1_load
 .ends
 
@@ -51,19 +51,19 @@ Vn_hi  inn_hi  0 1.05
 Vp_hi  inp_hi  0 PWL(0 {1.05-near} 5u {1.05-near} 165u {1.05+near} 170u {1.05+near} 330u {1.05-near})
 Xhi    vdda_hi inp_hi inn_hi 0 vbn vddd comp_cell
 
-* ramps at 2, 10 and 20 mV/us
-Vd_2   vdda_2 0 {vdd}
-Vn_2   inn_2  0 {vhi}
-Vp_2   inp_2  0 PWL(0 {vhi-span} 5u {vhi-span} 65u {vhi+span} 70u {vhi+span} 130u {vhi-span})
-X2     vdda_2 inp_2 inn_2 0 vbn vddd comp_cell
+* ramps at 1, 5 and 10 mV/us, the macro's slopes at 2, 10 and 20 nA
+Vd_1   vdda_1 0 {vdd}
+Vn_1   inn_1  0 {vhi}
+Vp_1   inp_1  0 PWL(0 {vhi-span} 5u {vhi-span} 125u {vhi+span} 130u {vhi+span} 250u {vhi-span})
+X1     vdda_1 inp_1 inn_1 0 vbn vddd comp_cell
+Vd_5   vdda_5 0 {vdd}
+Vn_5   inn_5  0 {vhi}
+Vp_5   inp_5  0 PWL(0 {vhi-span} 5u {vhi-span} 29u {vhi+span} 32u {vhi+span} 56u {vhi-span})
+X5     vdda_5 inp_5 inn_5 0 vbn vddd comp_cell
 Vd_10  vdda_10 0 {vdd}
 Vn_10  inn_10  0 {vhi}
 Vp_10  inp_10  0 PWL(0 {vhi-span} 5u {vhi-span} 17u {vhi+span} 20u {vhi+span} 32u {vhi-span})
 X10    vdda_10 inp_10 inn_10 0 vbn vddd comp_cell
-Vd_20  vdda_20 0 {vdd}
-Vn_20  inn_20  0 {vhi}
-Vp_20  inp_20  0 PWL(0 {vhi-span} 5u {vhi-span} 11u {vhi+span} 13u {vhi+span} 19u {vhi-span})
-X20    vdda_20 inp_20 inn_20 0 vbn vddd comp_cell
 
 * sleep from 20 us, vbn clamped as the bias block does
 Vd_sl  vdda_sl 0 {vdd}
@@ -109,26 +109,22 @@ echo "hyst_hi_mv = $&hyst_hi_mv"
 let thr = vn_dc + trip_rise_mv / 1e3
 meas tran tin_10  when v(x10.inp)=$&thr rise=1
 meas tran tout_10 when v(x10.out)=$&half rise=1
-meas tran tin_2   when v(x2.inp)=$&thr rise=1
-meas tran tout_2  when v(x2.out)=$&half rise=1
-meas tran tin_20  when v(x20.inp)=$&thr rise=1
-meas tran tout_20 when v(x20.out)=$&half rise=1
-let delay_us    = (tout_10 - tin_10) * 1e6
-let delay_2_us  = (tout_2 - tin_2) * 1e6
-let delay_20_us = (tout_20 - tin_20) * 1e6
+meas tran tin_5   when v(x5.inp)=$&thr rise=1
+meas tran tout_5  when v(x5.out)=$&half rise=1
+meas tran tin_1   when v(x1.inp)=$&thr rise=1
+meas tran tout_1  when v(x1.out)=$&half rise=1
+let delay_us   = (tout_10 - tin_10) * 1e6
+let delay_5_us = (tout_5 - tin_5) * 1e6
+let delay_1_us = (tout_1 - tin_1) * 1e6
 echo "delay_us = $&delay_us"
-echo "delay_2_us = $&delay_2_us"
-echo "delay_20_us = $&delay_20_us"
+echo "delay_5_us = $&delay_5_us"
+echo "delay_1_us = $&delay_1_us"
 
 * ----------------------------------------------------------------- kick on inn
 meas tran inn_max max v(x10.inn) from=0 to=32u
 meas tran inn_min min v(x10.inn) from=0 to=32u
 let kick_mv = max(inn_max - vn_dc, vn_dc - inn_min) * 1e3
-meas tran inn20_max max v(x20.inn) from=0 to=19u
-meas tran inn20_min min v(x20.inn) from=0 to=19u
-let kick_20_mv = max(inn20_max - vn_dc, vn_dc - inn20_min) * 1e3
 echo "kick_mv = $&kick_mv"
-echo "kick_20_mv = $&kick_20_mv"
 
 * ----------------------------------------------------------------- currents
 * converting (out low), tripped (out high) and asleep

@@ -13,7 +13,7 @@ Vota    vdda_ota  0  {vdd}
 Ibias   vbp  0  20n
 XMDIODE vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 L=8 W=0.5 nf=1 ad='W*0.29' as='W*0.29'
 + pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-Vlo     vlo_src  0  0.45
+Vlo     vlo_src  0  0.40
 XRLO    vlo_src vlo 0 sky130_fd_pr__res_high_po_0p35 L=100
 XCLO    vlo 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 
@@ -24,8 +24,11 @@ Vrst    rst_src  0  PWL(0 {vdd} 39u {vdd} 39.005u 0)
 Rrst    rst_src  rst   1k
 
 * ---------------------------------------------------------------- integrator
-Xota    vdda_ota 0 pd_a vbp vlo sum vout pleolum_ota
-XCF     vout sum sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
+Xota    vdda_ota 0 pd_a vbp vlo sum vout gb pleolum_ota
+XCF1    sum vout sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
+XCF2    sum vout sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
+XCF3    sum vout sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
+XCF4    sum vout sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 Xrst    vout sum rst 0 pleolum_reset
 XRIN    sum ipd 0 sky130_fd_pr__res_high_po_0p35 L=135
 
@@ -39,7 +42,7 @@ XMC1    vdda vout ctail 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad='W*0.29' as='W
 XMC2    vdda vhi ctail 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad='W*0.29' as='W*0.29'
 + pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
 Ictail  ctail  0  80n
-Vhi     vhi    0  0.95
+Vhi     vhi    0  0.90
 Cwire   vout   0  10f
 
 .control

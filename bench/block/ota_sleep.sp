@@ -12,7 +12,7 @@ Vbp     vbp       0  {vdd}
 Vlo     vlo       0  0
 Vrst    rst       0  {vdd}
 
-Xota    vdda_ota 0 pd_a vbp vlo sum vout pleolum_ota
+Xota    vdda_ota 0 pd_a vbp vlo sum vout gb pleolum_ota
 XCF     vout sum sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 Xrst    vout sum rst 0 pleolum_reset
 XRIN    sum ipd 0 sky130_fd_pr__res_high_po_0p35 L=135

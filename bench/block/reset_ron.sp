@@ -3,8 +3,8 @@
 * reset_ron.sp -- reset switch on-resistance at VLO
 * =============================================================================
 Vrst rst 0 {vdd}
-Va   a   0 0.45
-Vb   b   0 0.55
+Va   a   0 0.40
+Vb   b   0 0.50
 Xdut a b rst 0 pleolum_reset
 
 .control
