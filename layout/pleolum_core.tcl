@@ -506,12 +506,15 @@ row R2 0.85 {pitch 1.7} [unit_array R2 "d BOBTBOBTBOBB TBOBTBOBTBOB d" $pmos_gro
 channel C2 {vdda bs vout pd_a gb} -strip top
 
 # ----------------------------------------------------------------- PMOS of both stages
+# The cross-coupled loads sit inside their diodes with CM7 first, so that a
+# d1 gate bar faces a d2c bar only once.
+
 row R3 1.0 {gap 0.3} {
     {MP   pfet_01v8     1    0.5  bs   bp   pd_a u {}}
     {MS   pfet_01v8     1    0.5  vout bp   gb   u {}}
     {CM4  pfet_01v8_lvt 0.42 7    vdda d1   d1   d {}}
-    {CM6  pfet_01v8_lvt 0.42 10.5 vdda d1   d2c  d {}}
     {CM7  pfet_01v8_lvt 0.42 10.5 vdda d2c  d1   d {}}
+    {CM6  pfet_01v8_lvt 0.42 10.5 vdda d1   d2c  d {}}
     {CM5  pfet_01v8_lvt 0.42 7    vdda d2c  d2c  d {}}
     {CM11 pfet_01v8_lvt 0.42 4    vdda x    d2c  d {}}
     {CM13 pfet_01v8     0.42 0.5  vdda trip x    d {}}
@@ -522,7 +525,9 @@ row R3 1.0 {gap 0.3} {
     {CM24 pfet_01v8     0.42 1    vdda d2c  gb   u {}}
 }
 set well_vdda_bottom $cursor
-channel C3 {bp pd_b trip x d1 d2c o1 vout vhi}
+
+# pd_b, static while converting, keeps x off trip, and vout keeps d1 off d2c.
+channel C3 {bp trip pd_b x d1 vout d2c o1 vhi}
 
 # ----------------------------------------------------------------- comparator input pair
 # CM2 (gate vout) and CM3 (gate vhi) in two fingers each, common centroid,
@@ -549,11 +554,12 @@ channel C4 {tail_c hs ns fs rst pd_a vss sum vbn x} -strip top
 
 # ----------------------------------------------------------------- comparator bias
 # Tail (CM1, 5) and output-stage (CM12, 2) units on vbn, CM15, the
-# hysteresis tail of five L=20 devices in series, and R_IN
+# hysteresis tail of five L=20 devices in series, and R_IN. CM12 takes the
+# right end of its array, next to the x trunk.
 
 set comp_groups {T {CM1 tail_c} X {CM12 x}}
 row NZ 0.0 {pitch 1.7} [concat \
-    [unit_array NZ "d X TTTTT X" $comp_groups nfet_01v8 0.5 8 vbn vss top u] {
+    [unit_array NZ "d TTTTT XX" $comp_groups nfet_01v8 0.5 8 vbn vss top u] {
     {CM15      nfet_01v8 1    8  ns   vss  vbn - gap}
     {NZ_dummy9 nfet_01v8 0.5  8  =    =    vss d {gap tie}}
     {CM17      nfet_01v8 0.42 16 fs   vss  vbn u gap}
@@ -616,7 +622,8 @@ channel C7 {o1 d2}
 # The top plates are contacted on a narrow strip (ccov 10), because Magic
 # counts all metal4 over a bottom plate as wiring capacitance to vout. The
 # bottom plates share one metal3 sheet with the Miller capacitor, and the
-# top strips meet above the array and leave it at its lower left corner.
+# top strips meet above the array and leave it at its lower right corner
+# for R_S.
 
 set top_of_core [dict get $channels C0 top]
 set cf_x1 [expr {$stack_right + 1.5 + 8.76}]
@@ -631,20 +638,14 @@ place_cell CF3 $unit_cap $cf_x1 $cf_y2 h
 place_cell CF4 $unit_cap $cf_x2 $cf_y2
 rect metal3 [expr {$cf_x1 - 8.76}] [expr {$cf_y2 - 8.03}] [expr {$cf_x2 + 8.76}] [expr {$cf_y1 + 8.03}]
 
-# top strips to the sum trunk
+# top strips, cft
 set strip_x1 [expr {$cf_x1 + 0.73}]
 set strip_x2 [expr {$cf_x2 - 0.73}]
-set sum_feed_y [expr {$cf_y2 - 9.6}]
+set cft_y [expr {$cf_y2 - 8.8}]
 set bridge_y [expr {$cf_y1 + 8.9}]
-rect metal4 [expr {$strip_x1 - 0.5}] [expr {$sum_feed_y - 0.25}] [expr {$strip_x1 + 0.5}] [expr {$bridge_y + 0.3}]
-rect metal4 [expr {$strip_x2 - 0.5}] [expr {$cf_y2 - 7.0}] [expr {$strip_x2 + 0.5}] [expr {$bridge_y + 0.3}]
+rect metal4 [expr {$strip_x1 - 0.5}] [expr {$cf_y2 - 7.0}] [expr {$strip_x1 + 0.5}] [expr {$bridge_y + 0.3}]
+rect metal4 [expr {$strip_x2 - 0.5}] [expr {$cft_y - 0.3}] [expr {$strip_x2 + 0.5}] [expr {$bridge_y + 0.3}]
 rect metal4 [expr {$strip_x1 - 0.5}] [expr {$bridge_y - 0.3}] [expr {$strip_x2 + 0.5}] [expr {$bridge_y + 0.3}]
-set sum_via_x [expr {$cf_x1 - 7.75}]
-rect metal4 [expr {$sum_via_x - 0.25}] [expr {$sum_feed_y - 0.25}] [expr {$strip_x1 + 0.5}] [expr {$sum_feed_y + 0.35}]
-via3 $sum_via_x $sum_feed_y
-via2 $sum_via_x $sum_feed_y
-set sum_x [expr {$stack_right - 1.2}]
-rect metal2 $sum_x [expr {$sum_feed_y - 0.16}] $sum_via_x [expr {$sum_feed_y + 0.16}]
 
 # bottom sheet to the vout trunk
 set vout_x [expr {$stack_right - 0.2}]
@@ -674,6 +675,26 @@ rect metal4 [expr {$rz_x2 - 0.25}] [expr {$rz_y2 - 0.3}] [expr {$cc_x - 0.23}] [
 via3 $rz_x2 $rz_y2
 via2 $rz_x2 $rz_y2
 via1 $rz_x2 $rz_y2
+
+# ----------------------------------------------------------------- delay compensation resistor
+# R_S, 862 um in 25 segments, right of RZ and under CC, from sum (bottom
+# left) to cft (top right). cft runs on metal4 in the gap between Cf and CC
+# and stays clear of every switching net.
+
+set rs_length 34.48
+set rs_x [expr {$cf_x2 - 1.2}]
+set rs_y [expr {$cc_y - 6.0 - ($rs_length - 0.16) / 2.0 - 2.13}]
+resistor RS $rs_length 25 $rs_x $rs_y
+lassign [dict get $resistors RS] rs_x1 rs_y1 rs_x2 rs_y2
+set sum_x [expr {$stack_right - 1.2}]
+via1 $rs_x1 $rs_y1
+rect metal2 $sum_x [expr {$rs_y1 - 0.16}] $rs_x1 [expr {$rs_y1 + 0.16}]
+
+rect metal4 [expr {$strip_x2 - 0.5}] [expr {$cft_y - 0.3}] [expr {$rs_x2 + 0.25}] [expr {$cft_y + 0.3}]
+rect metal4 [expr {$rs_x2 - 0.25}] [expr {$rs_y2 - 0.25}] [expr {$rs_x2 + 0.25}] [expr {$cft_y + 0.3}]
+via3 $rs_x2 $rs_y2
+via2 $rs_x2 $rs_y2
+via1 $rs_x2 $rs_y2
 
 # ----------------------------------------------------------------- pins
 set above ""
@@ -727,24 +748,26 @@ via1 7.6 $ring_y1
 # ----------------------------------------------------------------- trunks
 # Switching nets run on the left, then vss as a shield, the quiet
 # references, and the amplifier's own nets. sum and vout run at the right
-# edge, next to the capacitor array.
+# edge, next to the capacitor array. x joins only C3 and C4, so its trunk
+# runs under CM11 and CM12, below bs in the same column, to keep the
+# comparator's slow node short.
 
 trunk vdda  0.6 -port vdda
 trunk trip  1.6 -port trip
 trunk pd_a  3.6 -port pd_a
 trunk rst   4.6 -port rst
-trunk x     5.6
 trunk gb    6.6
 trunk vss   7.6 -port vss -via $ring_y1
 trunk vbp   8.6 -port vbp
 trunk vbn   9.6 -port vbn
 trunk vlo  10.6 -port vlo
 trunk vhi  11.6 -port vhi
+trunk x    12.6
 trunk bs   12.6
 trunk tail 13.6
 trunk o1   14.6
 trunk d2   15.6
-trunk sum  $sum_x -via $sum_feed_y
+trunk sum  $sum_x -via $rs_y1
 trunk vout $vout_x -port vout -via $vout_strap_y
 
 # ----------------------------------------------------------------- draw
