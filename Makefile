@@ -71,19 +71,49 @@ logic: build/rtl/ctrl_tb.vvp build/rtl/ctrl_reset_tb.vvp
 	@vvp -n build/rtl/ctrl_reset_tb.vvp | grep -v '\$$finish'
 
 # ----------------------------------------------------------------- macro runs
-tt: netlists rtl
+tt: netlists rtl layout
 	signoff sim $(CONFIG) conversion --corner typical --out build/signoff/tt
 
-corners: netlists rtl
+corners: netlists rtl layout
 	signoff sim $(CONFIG) conversion --corner slow,typical,fast \
 	  --at vdd=$(VDD) --at vddd=$(VDD) --at temp=0,70 --out build/signoff/corners
 
-mc: netlists rtl
-	signoff sim $(CONFIG) mismatch --corner $(call corner_name,$(CORNER)) \
-	  --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP) --samples 30 --out build/signoff/mc
+# 300 samples of the 5 nA crossing time on the extracted core, then the bias
+# alone, so that the 30-sample row in CI has margin whatever draws a re-drawn
+# core gets.
+SAMPLES ?= 300
 
-wake: netlists rtl
+mc: netlists rtl layout
+	signoff sim $(CONFIG) mismatch --corner $(call corner_name,$(CORNER)) \
+	  --at vdd=$(VDD) --at vddd=$(VDD) --at temp=$(TEMP) --samples $(SAMPLES) --out build/signoff/mc
+	@$(MAKE) -s mc-bias
+
+wake: netlists rtl layout
 	signoff sim $(CONFIG) wake --corner slow,typical,fast --out build/signoff/wake
+
+# ----------------------------------------------------------------- bias mismatch
+# make mc-bias: fixed-seed mismatch samples of the bias alone at slow (ss,
+# passives high, 0 C, 1.5 V), printing sigma(dV)/dV. Each sample is its own
+# ngspice run with .option seed, because setseed does not reach the draws.
+MC_BIAS_N      ?= 300
+MC_BIAS_POINT  := ss_high_high_0_1.5
+MC_BIAS_DIR    := build/work/mc-bias
+
+.PHONY: mc-bias
+mc-bias: build/xschem/pleolum_bias.spice
+	@$(MAKE) -s build/corner/$(MC_BIAS_POINT).spice CORNER=ss RES=high CAP=high TEMP=0 VDD=1.5
+	@rm -rf $(MC_BIAS_DIR) && mkdir -p $(MC_BIAS_DIR)
+	@sed 's/mc_mm_switch=0/mc_mm_switch=1/' build/corner/$(MC_BIAS_POINT).spice > $(MC_BIAS_DIR)/header.spice
+	@for seed in $$(seq 1 $(MC_BIAS_N)); do \
+	  { head -n 1 bench/block/bias_mc.sp; echo ".include $(abspath $(MC_BIAS_DIR))/header.spice"; \
+	    echo ".include $(abspath build/xschem/pleolum_bias.spice)"; echo ".option seed=$$seed"; \
+	    tail -n +2 bench/block/bias_mc.sp; } > $(MC_BIAS_DIR)/run.sp; \
+	  ( cd $(MC_BIAS_DIR) && ngspice -b run.sp 2>&1 ) | sed -n "s/^dv_mv = /$$seed /p"; \
+	done > $(MC_BIAS_DIR)/samples.txt
+	@awk '{ n++; s += $$2; q += $$2 * $$2 } END { if (n < $(MC_BIAS_N)) { print "mc-bias: " n " of $(MC_BIAS_N) samples ran"; exit 1 } \
+	  m = s / n; sd = sqrt((q - n * m * m) / (n - 1)); \
+	  printf "samples = %d\ndv_mean_mv = %.3f\ndv_sigma_mv = %.4f\ndv_sigma_pct = %.4f\n", n, m, sd, 100 * sd / m }' \
+	  $(MC_BIAS_DIR)/samples.txt | tee $(MC_BIAS_DIR)/summary.txt
 
 # ----------------------------------------------------------------- drawn core
 # The core is drawn afresh on every call, so that a changed script or device
@@ -134,9 +164,18 @@ build/corner/%.spice:
 	     echo ".include $(COMBINED)/$$f"; done; \
 	   echo ".temp $(TEMP)"; echo ".param vdd=$(VDD) vddd=$(VDD)"; } > $@
 
-block: $(USE) $(HEADER)
+# Plain runs take the same ngspice settings as signoff's, because the hsa
+# compatibility mode changes how some kit subcircuits are read.
+SPICEINIT := build/spiceinit
+
+$(SPICEINIT):
+	@mkdir -p build
+	@printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > $@
+
+block: $(USE) $(HEADER) $(SPICEINIT)
 	@test -n "$(DECK)" || { echo "DECK is not set"; exit 1; }
 	@mkdir -p $(RUN_DIR)
+	@cp $(SPICEINIT) $(RUN_DIR)/.spiceinit
 	@{ head -n 1 $(DECK); echo ".include $(abspath $(HEADER))"; \
 	   for c in $(abspath $(USE)); do echo ".include $$c"; done; \
 	   tail -n +2 $(DECK); } > $(RUN_DIR)/run.sp
@@ -149,7 +188,7 @@ block: $(USE) $(HEADER)
 # build/crossings/summary.txt in a fixed order.
 CROSSINGS      := ss_high_high_0_1.5 ss_low_low_0_1.5 ff_low_low_70_1.5 \
                   ff_high_high_70_1.5 tt_high_high_70_1.8 tt_low_low_0_1.8
-BLOCK_BENCHES  := comp_ramp ota_precharge bias_release reset_ron
+BLOCK_BENCHES  := comp_ramp comp_force ota_precharge bias_release reset_ron
 CROSSING_RUNS  := $(foreach p,$(CROSSINGS),$(foreach b,$(BLOCK_BENCHES),build/crossings/$(b)@$(p).txt))
 
 crossings: $(CROSSING_RUNS)

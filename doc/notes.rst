@@ -5,8 +5,8 @@
 Pleolum design notes
 ====================
 
-Each entry is a failure met while building the first cut, with its cause
-and the fix taken. Section 2 gives the block benches at the corner
+Each entry is a failure met while building the macro, with its cause and
+the fix taken. Section 2 gives the block benches at the corner
 crossings, and Section 3 records the attempts at limits that were missed on
 the way.
 
@@ -181,6 +181,116 @@ the way.
        injection.
      - The start error is read 100 ns ahead of the rst edge. The injection
        stays in the crossing time.
+
+1.5 Over-range and sleep
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At 2 uA (typical) or 1 uA (slow) the count ran to 4095, and 0.3 to
+       1 uA read 2 to 4.
+     - The OTA's output sources at most its 240 nA stage current and the
+       500 nA boost, so SUM fell below ground, VOUT stayed near -0.5 V and
+       the comparator never tripped.
+     - The boost gate gb falls only when the first stage is driven far out
+       of balance, which is the case where SUM is no longer held. gb drives
+       M24 (pfet W=0.42 L=1) in the comparator, which lifts d2 and trips
+       TRIP, and M16 latches it. The controller's over-range path then
+       gives CODE 0.
+   * - gb floated in sleep and decayed from 1.8 V to 1.2 to 1.45 V.
+     - Its pull-up MU and pull-down MD are both off in sleep.
+     - MG (nfet W=0.42 L=1, gate pd_a) holds gb at 0 V, so the boost is
+       armed at every wake-up.
+   * - Two controllers in one over-range deck crashed.
+     - The d_cosim shim holds one Icarus simulation per ngspice process.
+     - The over-range deck runs its five conversions in sequence, with a
+       PD pulse between them and the photocurrent stepped in each sleep.
+   * - A first over-range deck printed the 1 uA code as the 2 uA code when
+       2 uA gave no DONE.
+     - A failed measure keeps its old value, and the read time derived
+       from it survived.
+     - Every per-slot vector is cleared after its slot, so a missing DONE
+       voids the run.
+   * - Scratch stability runs gave a unity-gain frequency of 495 kHz
+       against 507 kHz in signoff.
+     - signoff's .spiceinit sets ngbehavior=hsa.
+     - Scratch runs copy that .spiceinit.
+
+1.6 Drawn core
+^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS kept the pair dummies.
+     - Their gates sat on the array's gate net, and only a device with
+       every terminal on one net is dropped.
+     - Dummies tie gate and diffusion to their supply.
+   * - Metal1 spacing faults between stubs of one net.
+     - Magic's DRC does not know nets, so a narrow notch of one net is a
+       fault.
+     - Stubs of one net closer than 0.14 um are bridged.
+   * - Via1 spacing faults on one track.
+     - Two landing vias of one net within 0.32 um.
+     - The second via is left out.
+   * - Licon spacing faults at the guard ring's corners.
+     - Contacts of the vertical sides ran into those of the horizontal
+       sides.
+     - The vertical sides stop short of the corners.
+   * - The Miller resistor sat 0.525 um or less from N+.
+     - It was placed beside an n-tap strip.
+     - Moved.
+   * - capm.11 faults (MIM to other metal3 under 1.34 um).
+     - A via pad sat near the capacitor, and the separate bottom plates
+       left a 1.14 um gap.
+     - The bottom plates form one metal3 sheet and the via moved.
+   * - Cf extracted 5 % large, t_cross 109.1, 111.3 and 110.1 us at
+       typical, slow and fast.
+     - Magic counts the generator's whole metal4 top plate over the bottom
+       plate as wiring, 22 fF per unit.
+     - The top plates are contacted on a narrow strip (ccov 10), 4 fF per
+       unit.
+   * - VHI was kicked 30 mV at reset release.
+     - The rst trunk ran beside the vhi trunk.
+     - Switching nets are separated from the references by the vss trunk.
+   * - LVS shorted the Miller capacitor, and o1 to vss, pd_a and d2.
+     - The cz strap crossed the mirrored cell's bottom plate, and the
+       Miller resistor's metal2 drop crossed channel tracks.
+     - The cell is placed unmirrored and the drop is on metal3.
+   * - The script stopped on load.
+     - A procedure named units replaced Magic's own command.
+     - Renamed.
+   * - The ipd label was attached to a via, not to metal.
+     - The label sat on the via's centre.
+     - It sits on a metal2 tab beside the via.
+   * - The comparator delay grew from 2.2 to 3.5 us in the macro at
+       typical once the core was extracted, and linearity reached 3.35,
+       3.88 and 2.42 % at typical, slow and fast.
+     - The comparator's internal nodes carry far more wiring than the
+       estimates (x 18 fF, d1 20 fF, d2 22 fF against 2, 3 and 3 fF), and x
+       slews on the 40 nA second-stage sink. In the comparator's block
+       bench these loads alone move the delay at 5 mV/us from 1.15 to
+       1.93 us, x taking 0.6 us of it.
+     - A delay-compensation resistor in series with Cf (Section 3.3), and
+       shorter comparator wiring (x 14.4 fF, d1 17.3 fF, d2 19.4 fF), worth
+       0.2 to 0.4 us of crossing time.
+   * - The comparator delay read 142 us on the extracted core.
+     - VOUT starts more than 1 V above VHI at time zero, before the clamps
+       act, and the measure's hold-off was 1 V.
+     - The hold-off is 10 V.
+   * - make block read an absolute USE path as a relative one.
+     - abspath was applied to the shell's loop variable before the shell
+       expanded it.
+     - abspath is applied to the list.
 
 2 Corner crossings
 ------------------

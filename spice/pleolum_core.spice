@@ -7,7 +7,7 @@
 * input resistor
 * 120 kOhm keeps the photodiode's 10 pF off VOUT in reset and leaves its own
 * drop off Cf, because the photocurrent crosses it in both states.
-Xrin  ipd sum vss sky130_fd_pr__res_high_po w=0.35 l=129 mult=1 m=1
+Xrin  ipd sum vss sky130_fd_pr__res_high_po w=0.35 l=129
 
 * integrator
 Xota  vdda vss pd_a vbp vlo sum vout gb pleolum_ota
@@ -21,12 +21,15 @@ Xcf2  cft vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 Xcf3  cft vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 Xcf4  cft vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 
-* delay compensation, 800 kOhm in series with Cf
+* delay compensation in series with Cf
 * At reset release VOUT steps by I * R_S, which advances the trip by
-* R_S * Cf (1.6 us) at every current and cancels most of the comparator's
-* and the loop's constant delay. R_S and Cf are both high at the slow
-* corner, where the comparator is slowest.
-Xrs   sum cft vss sky130_fd_pr__res_high_po w=0.35 l=862 mult=1 m=1
+* R_S * Cf at every current and cancels most of the comparator's and the
+* loop's constant delay. The kit simulates 859 kOhm (0.326 um effective
+* width), 1.72 us at typical, 2.11 us at slow and 1.36 us at fast. A high
+* resistor corner slows the bias currents, and so the comparator, while it
+* raises R_S. No m or mult here, because ngspice without its hsa mode then
+* treats the instance differently.
+Xrs   sum cft vss sky130_fd_pr__res_high_po w=0.35 l=862
 
 Xrst  sum vout rst vss pleolum_reset
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pleolum_bias.sch  PTAT beta-multiplier bias, dV reference and bias lines} 0 -780 0 0 0.4 0.4 {}
-L 4 0 -740 2900 -740 {}
+L 4 0 -740 3900 -740 {}
 C {devices/iopin.sym} 60 -680 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} 60 -650 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 60 -620 0 0 {name=p3 lab=pd_a}
@@ -154,11 +154,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 -330 0 1 {name=lm1 lab=vddb}
-C {devices/lab_pin.sym} 260 -300 0 0 {name=lm2 lab=vpi}
-C {devices/lab_pin.sym} 300 -270 0 1 {name=lm3 lab=m3_1}
-C {devices/lab_pin.sym} 300 -300 0 1 {name=lm4 lab=vdda}
-T {long L, low gate area} 240 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 -330 0 1 {name=l33 lab=vddb}
+C {devices/lab_pin.sym} 260 -300 0 0 {name=l34 lab=vpi}
+C {devices/lab_pin.sym} 300 -270 0 1 {name=l35 lab=m3_1}
+C {devices/lab_pin.sym} 300 -300 0 1 {name=l36 lab=vdda}
+T {strong inversion, long L} 240 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -300 0 0 {name=M3b
 L=16
 W=3
@@ -170,11 +170,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 -330 0 1 {name=lm5 lab=m3_1}
-C {devices/lab_pin.sym} 500 -300 0 0 {name=lm6 lab=vpi}
-C {devices/lab_pin.sym} 540 -270 0 1 {name=lm7 lab=m3_2}
-C {devices/lab_pin.sym} 540 -300 0 1 {name=lm8 lab=vdda}
-T {long L, low gate area} 480 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 540 -330 0 1 {name=l37 lab=m3_1}
+C {devices/lab_pin.sym} 500 -300 0 0 {name=l38 lab=vpi}
+C {devices/lab_pin.sym} 540 -270 0 1 {name=l39 lab=m3_2}
+C {devices/lab_pin.sym} 540 -300 0 1 {name=l40 lab=vdda}
+T {strong inversion, long L} 480 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -300 0 0 {name=M3c
 L=16
 W=3
@@ -186,11 +186,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 -330 0 1 {name=lm9 lab=m3_2}
-C {devices/lab_pin.sym} 740 -300 0 0 {name=lm10 lab=vpi}
-C {devices/lab_pin.sym} 780 -270 0 1 {name=lm11 lab=m3_3}
-C {devices/lab_pin.sym} 780 -300 0 1 {name=lm12 lab=vdda}
-T {long L, low gate area} 720 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 780 -330 0 1 {name=l41 lab=m3_2}
+C {devices/lab_pin.sym} 740 -300 0 0 {name=l42 lab=vpi}
+C {devices/lab_pin.sym} 780 -270 0 1 {name=l43 lab=m3_3}
+C {devices/lab_pin.sym} 780 -300 0 1 {name=l44 lab=vdda}
+T {strong inversion, long L} 720 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M3d
 L=16
 W=3
@@ -202,11 +202,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -330 0 1 {name=lm13 lab=m3_3}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=lm14 lab=vpi}
-C {devices/lab_pin.sym} 1020 -270 0 1 {name=lm15 lab=vpi}
-C {devices/lab_pin.sym} 1020 -300 0 1 {name=lm16 lab=vdda}
-T {long L, low gate area} 960 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 -330 0 1 {name=l45 lab=m3_3}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l46 lab=vpi}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=l47 lab=vpi}
+C {devices/lab_pin.sym} 1020 -300 0 1 {name=l48 lab=vdda}
+T {drain end sets the match} 960 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -300 0 0 {name=M4a
 L=16
 W=3
@@ -218,11 +218,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 -330 0 1 {name=lm17 lab=vddb}
-C {devices/lab_pin.sym} 1220 -300 0 0 {name=lm18 lab=vpi}
-C {devices/lab_pin.sym} 1260 -270 0 1 {name=lm19 lab=m4_1}
-C {devices/lab_pin.sym} 1260 -300 0 1 {name=lm20 lab=vdda}
-T {long L, low gate area} 1200 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1260 -330 0 1 {name=l49 lab=vddb}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l50 lab=vpi}
+C {devices/lab_pin.sym} 1260 -270 0 1 {name=l51 lab=m4_1}
+C {devices/lab_pin.sym} 1260 -300 0 1 {name=l52 lab=vdda}
+T {strong inversion, long L} 1200 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -300 0 0 {name=M4b
 L=16
 W=3
@@ -234,11 +234,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 -330 0 1 {name=lm21 lab=m4_1}
-C {devices/lab_pin.sym} 1460 -300 0 0 {name=lm22 lab=vpi}
-C {devices/lab_pin.sym} 1500 -270 0 1 {name=lm23 lab=m4_2}
-C {devices/lab_pin.sym} 1500 -300 0 1 {name=lm24 lab=vdda}
-T {long L, low gate area} 1440 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 -330 0 1 {name=l53 lab=m4_1}
+C {devices/lab_pin.sym} 1460 -300 0 0 {name=l54 lab=vpi}
+C {devices/lab_pin.sym} 1500 -270 0 1 {name=l55 lab=m4_2}
+C {devices/lab_pin.sym} 1500 -300 0 1 {name=l56 lab=vdda}
+T {strong inversion, long L} 1440 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -300 0 0 {name=M4c
 L=16
 W=3
@@ -250,11 +250,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1740 -330 0 1 {name=lm25 lab=m4_2}
-C {devices/lab_pin.sym} 1700 -300 0 0 {name=lm26 lab=vpi}
-C {devices/lab_pin.sym} 1740 -270 0 1 {name=lm27 lab=m4_3}
-C {devices/lab_pin.sym} 1740 -300 0 1 {name=lm28 lab=vdda}
-T {long L, low gate area} 1680 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1740 -330 0 1 {name=l57 lab=m4_2}
+C {devices/lab_pin.sym} 1700 -300 0 0 {name=l58 lab=vpi}
+C {devices/lab_pin.sym} 1740 -270 0 1 {name=l59 lab=m4_3}
+C {devices/lab_pin.sym} 1740 -300 0 1 {name=l60 lab=vdda}
+T {strong inversion, long L} 1680 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -300 0 0 {name=M4d
 L=16
 W=3
@@ -266,15 +266,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 -330 0 1 {name=lm29 lab=m4_3}
-C {devices/lab_pin.sym} 1940 -300 0 0 {name=lm30 lab=vpi}
-C {devices/lab_pin.sym} 1980 -270 0 1 {name=lm31 lab=vhi}
-C {devices/lab_pin.sym} 1980 -300 0 1 {name=lm32 lab=vdda}
-T {long L, low gate area} 1920 -255 0 0 0.2 0.2 {}
-T {beta-multiplier core, K = 8, cascoded K side} 240 -130 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1980 -330 0 1 {name=l61 lab=m4_3}
+C {devices/lab_pin.sym} 1940 -300 0 0 {name=l62 lab=vpi}
+C {devices/lab_pin.sym} 1980 -270 0 1 {name=l63 lab=vhi}
+C {devices/lab_pin.sym} 1980 -300 0 1 {name=l64 lab=vdda}
+T {drain end sets the match} 1920 -255 0 0 0.2 0.2 {}
+T {beta-multiplier core, K = 16, cascoded K side} 240 -130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -40 0 0 {name=M1
-L=6
-W=12
+L=4
+W=40
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -283,11 +283,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 -70 0 1 {name=l57 lab=vlo}
-C {devices/lab_pin.sym} 260 -40 0 0 {name=l58 lab=vlo}
-C {devices/lab_pin.sym} 300 -10 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 300 -40 0 1 {name=l60 lab=vss}
-T {weak inversion, large area} 240 5 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 -70 0 1 {name=l65 lab=vlo}
+C {devices/lab_pin.sym} 260 -40 0 0 {name=l66 lab=vlo}
+C {devices/lab_pin.sym} 300 -10 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 300 -40 0 1 {name=l68 lab=vss}
+T {W/L 10 puts VLO near 0.40 V} 240 5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -40 0 0 {name=MK
 L=1
 W=64
@@ -299,14 +299,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 -70 0 1 {name=l61 lab=vpi}
-C {devices/lab_pin.sym} 500 -40 0 0 {name=l62 lab=vbn}
-C {devices/lab_pin.sym} 540 -10 0 1 {name=l63 lab=n2}
-C {devices/lab_pin.sym} 540 -40 0 1 {name=l64 lab=vss}
-T {wide cascode, holds M2 drain} 480 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 -40 0 0 {name=M2a
-L=6
-W=12
+C {devices/lab_pin.sym} 540 -70 0 1 {name=l69 lab=vpi}
+C {devices/lab_pin.sym} 500 -40 0 0 {name=l70 lab=vcas}
+C {devices/lab_pin.sym} 540 -10 0 1 {name=l71 lab=n2}
+C {devices/lab_pin.sym} 540 -40 0 1 {name=l72 lab=vss}
+T {cascode, gate on the R_DV tap} 480 5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -40 0 0 {name=M2[15:0]
+L=4
+W=40
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -315,127 +315,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 -70 0 1 {name=l65 lab=n2}
-C {devices/lab_pin.sym} 740 -40 0 0 {name=l66 lab=vlo}
-C {devices/lab_pin.sym} 780 -10 0 1 {name=l67 lab=nr}
-C {devices/lab_pin.sym} 780 -40 0 1 {name=l68 lab=vss}
-T {K = 8 units of M1} 720 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -40 0 0 {name=M2b
-L=6
-W=12
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 -70 0 1 {name=l69 lab=n2}
-C {devices/lab_pin.sym} 980 -40 0 0 {name=l70 lab=vlo}
-C {devices/lab_pin.sym} 1020 -10 0 1 {name=l71 lab=nr}
-C {devices/lab_pin.sym} 1020 -40 0 1 {name=l72 lab=vss}
-T {K = 8 units of M1} 960 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -40 0 0 {name=M2c
-L=6
-W=12
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 -70 0 1 {name=l73 lab=n2}
-C {devices/lab_pin.sym} 1220 -40 0 0 {name=l74 lab=vlo}
-C {devices/lab_pin.sym} 1260 -10 0 1 {name=l75 lab=nr}
-C {devices/lab_pin.sym} 1260 -40 0 1 {name=l76 lab=vss}
-T {K = 8 units of M1} 1200 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 -40 0 0 {name=M2d
-L=6
-W=12
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1500 -70 0 1 {name=l77 lab=n2}
-C {devices/lab_pin.sym} 1460 -40 0 0 {name=l78 lab=vlo}
-C {devices/lab_pin.sym} 1500 -10 0 1 {name=l79 lab=nr}
-C {devices/lab_pin.sym} 1500 -40 0 1 {name=l80 lab=vss}
-T {K = 8 units of M1} 1440 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 -40 0 0 {name=M2e
-L=6
-W=12
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1740 -70 0 1 {name=l81 lab=n2}
-C {devices/lab_pin.sym} 1700 -40 0 0 {name=l82 lab=vlo}
-C {devices/lab_pin.sym} 1740 -10 0 1 {name=l83 lab=nr}
-C {devices/lab_pin.sym} 1740 -40 0 1 {name=l84 lab=vss}
-T {K = 8 units of M1} 1680 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 -40 0 0 {name=M2f
-L=6
-W=12
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 -70 0 1 {name=l85 lab=n2}
-C {devices/lab_pin.sym} 1940 -40 0 0 {name=l86 lab=vlo}
-C {devices/lab_pin.sym} 1980 -10 0 1 {name=l87 lab=nr}
-C {devices/lab_pin.sym} 1980 -40 0 1 {name=l88 lab=vss}
-T {K = 8 units of M1} 1920 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -40 0 0 {name=M2g
-L=6
-W=12
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 -70 0 1 {name=l89 lab=n2}
-C {devices/lab_pin.sym} 2180 -40 0 0 {name=l90 lab=vlo}
-C {devices/lab_pin.sym} 2220 -10 0 1 {name=l91 lab=nr}
-C {devices/lab_pin.sym} 2220 -40 0 1 {name=l92 lab=vss}
-T {K = 8 units of M1} 2160 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 -40 0 0 {name=M2h
-L=6
-W=12
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2460 -70 0 1 {name=l93 lab=n2}
-C {devices/lab_pin.sym} 2420 -40 0 0 {name=l94 lab=vlo}
-C {devices/lab_pin.sym} 2460 -10 0 1 {name=l95 lab=nr}
-C {devices/lab_pin.sym} 2460 -40 0 1 {name=l96 lab=vss}
-T {K = 8 units of M1} 2400 5 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 780 -70 0 1 {name=l73 lab=n2}
+C {devices/lab_pin.sym} 740 -40 0 0 {name=l74 lab=vlo}
+C {devices/lab_pin.sym} 780 -10 0 1 {name=l75 lab=nr}
+C {devices/lab_pin.sym} 780 -40 0 1 {name=l76 lab=vss}
+T {K = 16 units of M1} 720 5 0 0 0.2 0.2 {}
 T {bias lines, unit devices at I_B / 5} 240 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 220 0 0 {name=MC1
-L=6
-W=3.1
+L=4
+W=9.3
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -444,12 +332,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 190 0 1 {name=l97 lab=vbp}
-C {devices/lab_pin.sym} 260 220 0 0 {name=l98 lab=vlo}
-C {devices/lab_pin.sym} 300 250 0 1 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 300 220 0 1 {name=l100 lab=vss}
-T {small gate keeps vlo fast} 240 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 220 0 0 {name=MBP
+C {devices/lab_pin.sym} 300 190 0 1 {name=l77 lab=vbp}
+C {devices/lab_pin.sym} 260 220 0 0 {name=l78 lab=vlo}
+C {devices/lab_pin.sym} 300 250 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 300 220 0 1 {name=l80 lab=vss}
+T {M1 copy, 20 nA unit current} 240 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 220 0 0 {name=MBP
 L=8
 W=0.5
 nf=1 mult=1
@@ -460,12 +348,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 190 0 1 {name=l117 lab=vdda}
-C {devices/lab_pin.sym} 1460 220 0 0 {name=l118 lab=vbp}
-C {devices/lab_pin.sym} 1500 250 0 1 {name=l119 lab=vbp}
-C {devices/lab_pin.sym} 1500 220 0 1 {name=l120 lab=vdda}
-T {unit pfet diode} 1440 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 220 0 0 {name=MBC
+C {devices/lab_pin.sym} 540 190 0 1 {name=l81 lab=vdda}
+C {devices/lab_pin.sym} 500 220 0 0 {name=l82 lab=vbp}
+C {devices/lab_pin.sym} 540 250 0 1 {name=l83 lab=vbp}
+C {devices/lab_pin.sym} 540 220 0 1 {name=l84 lab=vdda}
+T {unit pfet diode} 480 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 220 0 0 {name=MBC
 L=8
 W=0.5
 nf=1 mult=1
@@ -476,12 +364,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1740 190 0 1 {name=l121 lab=vdda}
-C {devices/lab_pin.sym} 1700 220 0 0 {name=l122 lab=vbp}
-C {devices/lab_pin.sym} 1740 250 0 1 {name=l123 lab=vbn}
-C {devices/lab_pin.sym} 1740 220 0 1 {name=l124 lab=vdda}
-T {unit copy into vbn} 1680 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 220 0 0 {name=MBN
+C {devices/lab_pin.sym} 780 190 0 1 {name=l85 lab=vdda}
+C {devices/lab_pin.sym} 740 220 0 0 {name=l86 lab=vbp}
+C {devices/lab_pin.sym} 780 250 0 1 {name=l87 lab=vbn}
+C {devices/lab_pin.sym} 780 220 0 1 {name=l88 lab=vdda}
+T {unit copy into vbn} 720 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 220 0 0 {name=MBN
 L=8
 W=0.5
 nf=1 mult=1
@@ -492,31 +380,41 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 190 0 1 {name=l125 lab=vbn}
-C {devices/lab_pin.sym} 1940 220 0 0 {name=l126 lab=vbn}
-C {devices/lab_pin.sym} 1980 250 0 1 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 1980 220 0 1 {name=l128 lab=vss}
-T {unit nfet diode} 1920 265 0 0 0.2 0.2 {}
-T {R_B, R_DV and start-up} 240 390 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1020 190 0 1 {name=l89 lab=vbn}
+C {devices/lab_pin.sym} 980 220 0 0 {name=l90 lab=vbn}
+C {devices/lab_pin.sym} 1020 250 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 1020 220 0 1 {name=l92 lab=vss}
+T {unit nfet diode} 960 265 0 0 0.2 0.2 {}
+T {R_B and R_DV, with the cascode tap on R_DV} 240 390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 280 480 0 0 {name=RB
-L=740
+L=987
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 280 450 0 1 {name=l129 lab=nr}
-C {devices/lab_pin.sym} 280 510 0 1 {name=l130 lab=vss}
-C {devices/lab_pin.sym} 260 480 0 0 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 280 450 0 1 {name=l93 lab=nr}
+C {devices/lab_pin.sym} 280 510 0 1 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 260 480 0 0 {name=l95 lab=vss}
 T {sets I_B} 240 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 480 0 0 {name=RDV
-L=5746
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 480 0 0 {name=RDV1
+L=2071.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 520 450 0 1 {name=l132 lab=vhi}
-C {devices/lab_pin.sym} 520 510 0 1 {name=l133 lab=vlo}
-C {devices/lab_pin.sym} 500 480 0 0 {name=l134 lab=vss}
-T {sets dV, same type as RB} 480 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 480 0 0 {name=MSP
+C {devices/lab_pin.sym} 520 450 0 1 {name=l96 lab=vcas}
+C {devices/lab_pin.sym} 520 510 0 1 {name=l97 lab=vlo}
+C {devices/lab_pin.sym} 500 480 0 0 {name=l98 lab=vss}
+T {tap for the cascode gate} 480 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 480 0 0 {name=RDV2
+L=3846.7
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 760 450 0 1 {name=l99 lab=vhi}
+C {devices/lab_pin.sym} 760 510 0 1 {name=l100 lab=vcas}
+C {devices/lab_pin.sym} 740 480 0 0 {name=l101 lab=vss}
+T {rest of R_DV, sets dV with RDV1} 720 525 0 0 0.2 0.2 {}
+T {one-shot start-up} 240 650 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 280 740 0 0 {name=MSP
 L=1
 W=0.42
 nf=1 mult=1
@@ -527,14 +425,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 450 0 1 {name=l135 lab=vdda}
-C {devices/lab_pin.sym} 740 480 0 0 {name=l136 lab=pd_b}
-C {devices/lab_pin.sym} 780 510 0 1 {name=l137 lab=st}
-C {devices/lab_pin.sym} 780 480 0 1 {name=l138 lab=vdda}
-T {precharges st in sleep} 720 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 480 0 0 {name=MSN
-L=1
-W=4
+C {devices/lab_pin.sym} 300 710 0 1 {name=l102 lab=vdda}
+C {devices/lab_pin.sym} 260 740 0 0 {name=l103 lab=pd_b}
+C {devices/lab_pin.sym} 300 770 0 1 {name=l104 lab=st}
+C {devices/lab_pin.sym} 300 740 0 1 {name=l105 lab=vdda}
+T {precharges st in sleep} 240 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 740 0 0 {name=MSN
+L=4
+W=5
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -543,28 +441,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 450 0 1 {name=l139 lab=st}
-C {devices/lab_pin.sym} 980 480 0 0 {name=l140 lab=vlo}
-C {devices/lab_pin.sym} 1020 510 0 1 {name=l141 lab=vss}
-C {devices/lab_pin.sym} 1020 480 0 1 {name=l142 lab=vss}
-T {drops st once vlo is up} 960 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 480 0 0 {name=MST
-L=1
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1260 450 0 1 {name=l143 lab=vpi}
-C {devices/lab_pin.sym} 1220 480 0 0 {name=l144 lab=st}
-C {devices/lab_pin.sym} 1260 510 0 1 {name=l145 lab=sk1}
-C {devices/lab_pin.sym} 1260 480 0 1 {name=l146 lab=vss}
-T {start-up pull on mirror} 1200 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 480 0 0 {name=MSS
+C {devices/lab_pin.sym} 540 710 0 1 {name=l106 lab=st}
+C {devices/lab_pin.sym} 500 740 0 0 {name=l107 lab=vlo}
+C {devices/lab_pin.sym} 540 770 0 1 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 540 740 0 1 {name=l109 lab=vss}
+T {M1 / 8, drops st near final vlo} 480 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 740 0 0 {name=MST
 L=1
 W=0.42
 nf=1 mult=1
@@ -575,151 +457,185 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 450 0 1 {name=l147 lab=sk1}
-C {devices/lab_pin.sym} 1460 480 0 0 {name=l148 lab=pd_b}
-C {devices/lab_pin.sym} 1500 510 0 1 {name=l149 lab=sk2}
-C {devices/lab_pin.sym} 1500 480 0 1 {name=l150 lab=vss}
-T {no path in sleep} 1440 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1720 480 0 0 {name=RK
-L=1100
+C {devices/lab_pin.sym} 780 710 0 1 {name=l110 lab=vpi}
+C {devices/lab_pin.sym} 740 740 0 0 {name=l111 lab=st}
+C {devices/lab_pin.sym} 780 770 0 1 {name=l112 lab=sk1}
+C {devices/lab_pin.sym} 780 740 0 1 {name=l113 lab=vss}
+T {pulls the mirror gate} 720 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 740 0 0 {name=MSS
+L=1
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 710 0 1 {name=l114 lab=sk1}
+C {devices/lab_pin.sym} 980 740 0 0 {name=l115 lab=pd_b}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l116 lab=sk2}
+C {devices/lab_pin.sym} 1020 740 0 1 {name=l117 lab=vss}
+T {no path in sleep} 960 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 740 0 0 {name=MSB
+L=3
+W=0.5
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 710 0 1 {name=l118 lab=vddb}
+C {devices/lab_pin.sym} 1220 740 0 0 {name=l119 lab=vpi}
+C {devices/lab_pin.sym} 1260 770 0 1 {name=l120 lab=sb}
+C {devices/lab_pin.sym} 1260 740 0 1 {name=l121 lab=vdda}
+T {charges vlo once the mirror is on} 1200 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 740 0 0 {name=MSBS
+L=1
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1500 710 0 1 {name=l122 lab=sb}
+C {devices/lab_pin.sym} 1460 740 0 0 {name=l123 lab=st}
+C {devices/lab_pin.sym} 1500 770 0 1 {name=l124 lab=vlo}
+C {devices/lab_pin.sym} 1500 740 0 1 {name=l125 lab=vss}
+T {ends the vlo charge with st} 1440 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 740 0 0 {name=MSV
+L=1
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1740 710 0 1 {name=l126 lab=vbp}
+C {devices/lab_pin.sym} 1700 740 0 0 {name=l127 lab=st}
+C {devices/lab_pin.sym} 1740 770 0 1 {name=l128 lab=sv1}
+C {devices/lab_pin.sym} 1740 740 0 1 {name=l129 lab=vss}
+T {ties vbp to MR at start} 1680 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 740 0 0 {name=MR[7:0]
+L=8
+W=0.5
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 710 0 1 {name=l130 lab=vdda}
+C {devices/lab_pin.sym} 1940 740 0 0 {name=l131 lab=sv1}
+C {devices/lab_pin.sym} 1980 770 0 1 {name=l132 lab=sv1}
+C {devices/lab_pin.sym} 1980 740 0 1 {name=l133 lab=vdda}
+T {8 units, holds unit density} 1920 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 740 0 0 {name=MSX
+L=1
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 710 0 1 {name=l134 lab=sv1}
+C {devices/lab_pin.sym} 2180 740 0 0 {name=l135 lab=st}
+C {devices/lab_pin.sym} 2220 770 0 1 {name=l136 lab=sv3}
+C {devices/lab_pin.sym} 2220 740 0 1 {name=l137 lab=vss}
+T {ends pull with st} 2160 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 740 0 0 {name=MSW
+L=1
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2460 710 0 1 {name=l138 lab=sv3}
+C {devices/lab_pin.sym} 2420 740 0 0 {name=l139 lab=pd_b}
+C {devices/lab_pin.sym} 2460 770 0 1 {name=l140 lab=sv2}
+C {devices/lab_pin.sym} 2460 740 0 1 {name=l141 lab=vss}
+T {no path in sleep} 2400 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2680 740 0 0 {name=RK
+L=800
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1720 450 0 1 {name=l151 lab=sk2}
-C {devices/lab_pin.sym} 1720 510 0 1 {name=l152 lab=vss}
-C {devices/lab_pin.sym} 1700 480 0 0 {name=l153 lab=vss}
-T {sets start-up landing} 1680 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 480 0 0 {name=MBY
-L=1
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 450 0 1 {name=l154 lab=vhi}
-C {devices/lab_pin.sym} 1940 480 0 0 {name=l155 lab=st}
-C {devices/lab_pin.sym} 1980 510 0 1 {name=l156 lab=vlo}
-C {devices/lab_pin.sym} 1980 480 0 1 {name=l157 lab=vss}
-T {shorts R_DV at start} 1920 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 480 0 0 {name=MSV
-L=1
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 450 0 1 {name=l158 lab=vbp}
-C {devices/lab_pin.sym} 2180 480 0 0 {name=l159 lab=st}
-C {devices/lab_pin.sym} 2220 510 0 1 {name=l160 lab=sv1}
-C {devices/lab_pin.sym} 2220 480 0 1 {name=l161 lab=vss}
-T {ties vbp to MR at start} 2160 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 480 0 0 {name=MSW
-L=1
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2460 450 0 1 {name=l162 lab=sv3}
-C {devices/lab_pin.sym} 2420 480 0 0 {name=l163 lab=pd_b}
-C {devices/lab_pin.sym} 2460 510 0 1 {name=l164 lab=sv2}
-C {devices/lab_pin.sym} 2460 480 0 1 {name=l165 lab=vss}
-T {no path in sleep} 2400 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2680 480 0 0 {name=RV
+C {devices/lab_pin.sym} 2680 710 0 1 {name=l142 lab=sk2}
+C {devices/lab_pin.sym} 2680 770 0 1 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 2660 740 0 0 {name=l144 lab=vss}
+T {sets the mirror pull} 2640 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2920 740 0 0 {name=RV
 L=1200
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2680 450 0 1 {name=l166 lab=sv2}
-C {devices/lab_pin.sym} 2680 510 0 1 {name=l167 lab=vss}
-C {devices/lab_pin.sym} 2660 480 0 0 {name=l168 lab=vss}
-T {sets vbp pull current} 2640 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 220 0 0 {name=MR[7:0]
-L=8
-W=0.5
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2220 190 0 1 {name=l301 lab=vdda}
-C {devices/lab_pin.sym} 2180 220 0 0 {name=l302 lab=sv1}
-C {devices/lab_pin.sym} 2220 250 0 1 {name=l303 lab=sv1}
-C {devices/lab_pin.sym} 2220 220 0 1 {name=l304 lab=vdda}
-T {8 units, holds unit density} 2160 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 220 0 0 {name=MSX
-L=1
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2460 190 0 1 {name=l305 lab=sv1}
-C {devices/lab_pin.sym} 2420 220 0 0 {name=l306 lab=st}
-C {devices/lab_pin.sym} 2460 250 0 1 {name=l307 lab=sv3}
-C {devices/lab_pin.sym} 2460 220 0 1 {name=l308 lab=vss}
-T {ends pull with st} 2400 265 0 0 0.2 0.2 {}
-T {estimated wire loads} 240 650 0 0 0.3 0.3 {}
-C {devices/capa.sym} 280 740 0 0 {name=CW1
+C {devices/lab_pin.sym} 2920 710 0 1 {name=l145 lab=sv2}
+C {devices/lab_pin.sym} 2920 770 0 1 {name=l146 lab=vss}
+C {devices/lab_pin.sym} 2900 740 0 0 {name=l147 lab=vss}
+T {sets vbp pull current} 2880 785 0 0 0.2 0.2 {}
+T {estimated wire loads} 240 910 0 0 0.3 0.3 {}
+C {devices/capa.sym} 280 1000 0 0 {name=CW1
 m=1
 value=5f
 footprint=1206
 device="wire load"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 280 710 0 1 {name=l169 lab=vpi}
-C {devices/lab_pin.sym} 280 770 0 1 {name=l170 lab=vss}
-C {devices/capa.sym} 440 740 0 0 {name=CW2
+C {devices/lab_pin.sym} 280 970 0 1 {name=l148 lab=vpi}
+C {devices/lab_pin.sym} 280 1030 0 1 {name=l149 lab=vss}
+C {devices/capa.sym} 440 1000 0 0 {name=CW2
 m=1
 value=5f
 footprint=1206
 device="wire load"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 440 710 0 1 {name=l171 lab=vbp}
-C {devices/lab_pin.sym} 440 770 0 1 {name=l172 lab=vss}
-C {devices/capa.sym} 600 740 0 0 {name=CW3
+C {devices/lab_pin.sym} 440 970 0 1 {name=l150 lab=vbp}
+C {devices/lab_pin.sym} 440 1030 0 1 {name=l151 lab=vss}
+C {devices/capa.sym} 600 1000 0 0 {name=CW3
 m=1
 value=5f
 footprint=1206
 device="wire load"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 600 710 0 1 {name=l173 lab=vbn}
-C {devices/lab_pin.sym} 600 770 0 1 {name=l174 lab=vss}
-C {devices/capa.sym} 760 740 0 0 {name=CW4
+C {devices/lab_pin.sym} 600 970 0 1 {name=l152 lab=vbn}
+C {devices/lab_pin.sym} 600 1030 0 1 {name=l153 lab=vss}
+C {devices/capa.sym} 760 1000 0 0 {name=CW4
 m=1
 value=5f
 footprint=1206
 device="wire load"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 760 710 0 1 {name=l175 lab=vlo}
-C {devices/lab_pin.sym} 760 770 0 1 {name=l176 lab=vss}
-C {devices/capa.sym} 920 740 0 0 {name=CW5
+C {devices/lab_pin.sym} 760 970 0 1 {name=l154 lab=vlo}
+C {devices/lab_pin.sym} 760 1030 0 1 {name=l155 lab=vss}
+C {devices/capa.sym} 920 1000 0 0 {name=CW5
 m=1
 value=5f
 footprint=1206
 device="wire load"
 lvs_ignore=open}
-C {devices/lab_pin.sym} 920 710 0 1 {name=l177 lab=vhi}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l178 lab=vss}
-T {st is precharged high in sleep. On release MST pulls the mirror gate down through RK and MBY} 240 860 0 0 0.3 0.3 {}
-T {shorts R_DV, so both sides of the loop charge at once. MSN drops st once vlo is up.} 240 890 0 0 0.3 0.3 {}
-T {While st is high, MSV also joins vbp to the diode MR, so RV pulls vbp with the OTA units} 240 920 0 0 0.3 0.3 {}
-T {near their unit current. A bare pull would drive each unit to about 500 nA.} 240 950 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 920 970 0 1 {name=l156 lab=vhi}
+C {devices/lab_pin.sym} 920 1030 0 1 {name=l157 lab=vss}
+T {st is precharged high in sleep. On release MST pulls the mirror gate down through RK,} 240 1120 0 0 0.3 0.3 {}
+T {and MSB, a short copy of the mirror, charges vlo through MSBS once the mirror conducts.} 240 1150 0 0 0.3 0.3 {}
+T {MSN, a scaled copy of M1, drops st as vlo nears its final value at every corner, which ends} 240 1180 0 0 0.3 0.3 {}
+T {both pulls. While st is high MSV also joins vbp to the diode MR, so RV pulls vbp with the} 240 1210 0 0 0.3 0.3 {}
+T {OTA units near their unit current. A bare pull would drive each unit to about 500 nA.} 240 1240 0 0 0.3 0.3 {}
+T {MK takes its gate from a tap on R_DV, so M2 keeps its drain voltage as VDDA moves.} 240 1270 0 0 0.3 0.3 {}

@@ -73,7 +73,6 @@ meas tran vhi_32 find v(vhi) at=34u
 meas tran iup_32 find iup    at=34u
 meas tran iun_32 find iun    at=34u
 
-let ib_na       = nr_fin / 685.7e3 * 1e9
 let dv_mv       = dv_fin * 1000
 let vlo_mv      = vlo_fin * 1000
 let unit_p_na   = iup_fin * 1e9

@@ -14,17 +14,29 @@ beta-multiplier bias and is proportional to absolute temperature, so the
 untrimmed crossing time moves from about 91 % of its 27 C value at 0 C to
 114 % at 70 C.
 
+A resistor R_S in series with Cf makes VOUT step by I * R_S at reset
+release. That advances every crossing by R_S * Cf (1.7 us at 27 C) and
+cancels most of the comparator's and the loop's constant delay, which would
+otherwise bend 1/t. A photocurrent too large for the integrator to follow
+drives the amplifier's boost gate (gb) low, which forces TRIP high, so a
+bright input reads CODE 0 instead of a dark 4095.
+
 ```
-            +--------------------- S_RST (rst) ----------------+
-            |                                                  |
- IPD --R_IN-+ SUM --------------- Cf 2 pF --------------------+
-            |                                                  |
-            +--[- pleolum_ota ]---------------- VOUT ----------+--[+ pleolum_comp ]-- TRIP --+
-    VLO -------[+            ]                       VHI --------[-              ]          |
-                                                                                             v
+            +----------------------- S_RST (rst) ------------------------+
+            |                                                            |
+ IPD --R_IN-+ SUM --R_S-- Cf 2 pF -----------------------------------+--+
+            |                                                        |
+            +--[- pleolum_ota ]------------------ VOUT --------------+--[+ pleolum_comp ]-- TRIP --+
+    VLO -------[+            ]--- gb (over range) -------------------------> force_n              |
+                                                          VHI --------[-              ]            v
  pleolum_bias: beta multiplier, dV branch, start-up --> VBP VBN VLO VHI        pleolum_ctrl (SystemVerilog)
                                                         CLK, PD --> pd_a, rst, DONE, CODE[11:0]
 ```
+
+The drawn core (pleolum_core) holds R_IN, the amplifier, Cf, R_S, the reset
+switch and the comparator, drawn by one Magic script (layout/pleolum_core.tcl,
+picture in doc/pleolum_core_layout.png). The bias block and the controller
+are not drawn in this release.
 
 ## 1 Ports
 
