@@ -17,6 +17,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/lvs/pleolum_core.spice
 RTL      := rtl/pleolum_ctrl.sv
 VVP      := build/rtl/pleolum_ctrl.vvp
 
+# Plain runs take the same ngspice settings as signoff's, because the hsa
+# compatibility mode changes how some kit subcircuits are read.
+SPICEINIT := build/spiceinit
+
 # Point of the plain block benches and of the sweeps
 CORNER ?= tt
 RES    ?= typical
@@ -100,9 +104,10 @@ MC_BIAS_POINT  := ss_high_high_0_1.5
 MC_BIAS_DIR    := build/work/mc-bias
 
 .PHONY: mc-bias
-mc-bias: build/xschem/pleolum_bias.spice
+mc-bias: build/xschem/pleolum_bias.spice $(SPICEINIT)
 	@$(MAKE) -s build/corner/$(MC_BIAS_POINT).spice CORNER=ss RES=high CAP=high TEMP=0 VDD=1.5
 	@rm -rf $(MC_BIAS_DIR) && mkdir -p $(MC_BIAS_DIR)
+	@cp $(SPICEINIT) $(MC_BIAS_DIR)/.spiceinit
 	@sed 's/mc_mm_switch=0/mc_mm_switch=1/' build/corner/$(MC_BIAS_POINT).spice > $(MC_BIAS_DIR)/header.spice
 	@for seed in $$(seq 1 $(MC_BIAS_N)); do \
 	  { head -n 1 bench/block/bias_mc.sp; echo ".include $(abspath $(MC_BIAS_DIR))/header.spice"; \
@@ -110,10 +115,8 @@ mc-bias: build/xschem/pleolum_bias.spice
 	    tail -n +2 bench/block/bias_mc.sp; } > $(MC_BIAS_DIR)/run.sp; \
 	  ( cd $(MC_BIAS_DIR) && ngspice -b run.sp 2>&1 ) | sed -n "s/^dv_mv = /$$seed /p"; \
 	done > $(MC_BIAS_DIR)/samples.txt
-	@awk '{ n++; s += $$2; q += $$2 * $$2 } END { if (n < $(MC_BIAS_N)) { print "mc-bias: " n " of $(MC_BIAS_N) samples ran"; exit 1 } \
-	  m = s / n; sd = sqrt((q - n * m * m) / (n - 1)); \
-	  printf "samples = %d\ndv_mean_mv = %.3f\ndv_sigma_mv = %.4f\ndv_sigma_pct = %.4f\n", n, m, sd, 100 * sd / m }' \
-	  $(MC_BIAS_DIR)/samples.txt | tee $(MC_BIAS_DIR)/summary.txt
+	@$(PYTHON) -m model.spread $(MC_BIAS_DIR)/samples.txt --expect $(MC_BIAS_N) > $(MC_BIAS_DIR)/summary.txt
+	@cat $(MC_BIAS_DIR)/summary.txt
 
 # ----------------------------------------------------------------- drawn core
 # The core is drawn afresh on every call, so that a changed script or device
@@ -163,10 +166,6 @@ build/corner/%.spice:
 	            rescap/res_$(RES)__cap_$(CAP).spice rescap/res_$(RES)__cap_$(CAP)__lin.spice; do \
 	     echo ".include $(COMBINED)/$$f"; done; \
 	   echo ".temp $(TEMP)"; echo ".param vdd=$(VDD) vddd=$(VDD)"; } > $@
-
-# Plain runs take the same ngspice settings as signoff's, because the hsa
-# compatibility mode changes how some kit subcircuits are read.
-SPICEINIT := build/spiceinit
 
 $(SPICEINIT):
 	@mkdir -p build

@@ -72,10 +72,11 @@ column says whether that bench exists in this release.
      - The extracted core was never simulated, because the core was an
        included SPICE level that no layout replaces.
      - blocks linearity and mismatch as specified
-     - Once drawn, pleolum_core is listed with its layout and capacitance
-       extraction, and gets its own analog configuration.
-     - the drawn core and its configuration
-     - no, the core is not drawn yet
+     - pleolum_core is listed with its layout and capacitance extraction,
+       and has its own analog configuration.
+     - report of signoff/pleolum.toml (pleolum_core.wiring_fF); the run
+       netlists of linearity and mismatch hold the extraction
+     - yes
    * - D7
      - The PTAT swing and the cap corners spread the crossing time from 80
        to 130 %, which a narrow code window would miss.
@@ -91,8 +92,8 @@ column says whether that bench exists in this release.
      - degrades mismatch margin
      - Bias mirrors and the copy in strong inversion with long channels.
        Start-up lands I_B within 10 %.
-     - mismatch; wake at slow; a bias-only 300-sample run
-     - mismatch and wake yes; the bias-only run no
+     - mismatch; wake at slow; a bias-only 300-sample run (make mc)
+     - yes
    * - D9
      - The current budget left out the reset-state margin and the warm-up
        boost, leaving 0.5 % of margin.
@@ -114,3 +115,212 @@ column says whether that bench exists in this release.
      - Target 0.5 mV rms at the decision (0.1 %).
      - jitter at typical
      - no, the jitter estimate is not built yet
+
+2 Review of the first cut
+-------------------------
+
+The first cut was reviewed by reading its netlists, benches and controller,
+by running the whole sign-off in a fresh clone, and by converting cases
+outside the benches at typical and slow. Each fault below was shown by
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - D12
+     - At 2 uA (typical) or 1 uA (slow) the integrator cannot source the
+       photocurrent, VOUT stays near -0.5 V after reset release, TRIP never
+       rises and CODE reads 4095. At 0.3 to 1 uA it read 2 to 4.
+     - functional
+     - The OTA's boost gate gb falls only when the integrator cannot hold
+       SUM. It drives M24 in the comparator, which forces TRIP high, and
+       the controller's over-range path gives CODE 0. MG holds gb low in
+       sleep (D16).
+     - overrange bench and row at every corner (0.2, 0.5, 1 and 2 uA
+       against the 20 nA code)
+     - yes
+   * - D13
+     - The comparator decides 2.4 us after VOUT passes VHI in the macro,
+       against 1.0 to 1.1 us in its block bench.
+     - degrades linearity margin
+     - The delay is printed where it acts. Most of it is the static trip
+       point 7.5 mV above VHI, a threshold offset that scales with 1/I and
+       keeps 1/t straight. The true delay is 1.05 to 1.23 us from 10 to
+       1 mV/us at typical.
+     - conversion prints comp_delay_us, linearity comp_delay_max_us and
+       comp_delay_min_us, the comparator block bench delay_us, delay_5_us
+       and delay_1_us
+     - yes
+   * - D14
+     - VLO is 463 mV at typical against the 0.4 V photodiode bias, and
+       t_cross 103.4 us is 1.6 us inside its limit before extraction.
+     - other
+     - The bias core's diode and pair are W=40 L=4 units with K=16 and R_B
+       of 987 um, which put VLO at 403 mV at typical. R_DV is trimmed for
+       t_cross at 100 us on the four-unit Cf.
+     - conversion prints vlo_mv, dv_mv and t_cross_us at every corner
+     - yes
+   * - D15
+     - dV grows 0.64 % from reset release to the trip at slow, which lands
+       in the linearity of the worst corner.
+     - degrades linearity margin
+     - K=16, the cascode gate on a tap of R_DV, and a start-up whose
+       shut-off follows the final VLO. 100 ns before the rst edge the bias
+       is within 0.11 % (dV) and 0.06 mV (VLO) of final at every corner and
+       ramp. The wake bench reads at the edge, where the switch's kick on
+       VHI (about -4.6 mV) adds to it.
+     - conversion prints dv_drift_pct; wake at slow on both ramps
+     - yes
+   * - D16
+     - The OTA's boost gate floats in sleep, so the boost starts each
+       wake-up from an undefined level.
+     - minor
+     - MG (nfet W=0.42 L=1, gate pd_a) holds gb at 0 V in sleep.
+     - sleep; conversion
+     - yes
+   * - D22
+     - The benches summed the twelve bit voltages and rounded, which reads
+       a true 4095 as 4094 when the outputs sit 0.2 mV below VDDD.
+     - hides a functional fault
+     - Each bit is compared with half of VDDD before the sum.
+     - conversion and overrange read CODE bit by bit
+     - yes
+
+3 Review of the plan for the drawn core
+---------------------------------------
+
+The plan for drawing the core was read against the sign-off rules and the
+PDK's files before the layout was started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - D17
+     - LVS of the drawn core fails on the 17 estimated wire-load capacitors
+       that flattening brings in, while deleting them strips the loads from
+       the schematic stability rows.
+     - blocks the core's LVS
+     - Every wire load in the leaf schematics carries lvs_ignore=open. The
+       core's LVS netlist is made with lvs_ignore set, and the stability
+       bench includes the loaded leaf netlists itself. The core's own wire
+       loads were removed once it was drawn.
+     - lvs of signoff/pleolum_core.toml; stability on the schematic
+     - yes
+   * - D18
+     - The MIM generator clamps a side to 30 um, so one 31.6 um plate is
+       drawn 9.9 % short, and a unit array adds a perimeter term that
+       moves with the cap corner.
+     - degrades conversion_typical margin; blocks model_agreement
+     - Cf is four units of 15.66 um, drawn and simulated as the same four
+       instances, and t_cross is centred on that array.
+     - conversion_typical on the extraction; model_agreement
+     - yes
+   * - D19
+     - A Cf changed in the schematic only touches the LVS view once the core
+       is extracted, and swapped pair devices pass LVS and mismatch.
+     - fails the faults check
+     - The layout fault is one that LVS sees. The model-moving circuit
+       fault goes into the bias, which stays a schematic.
+     - faults check of both configurations
+     - layout fault yes (cf_top_via_missing, caught by LVS); the
+       model-moving fault no, the model is not built yet
+   * - D20
+     - 30 samples give sigma/mean a 13 % standard error, and every re-draw
+       of the core changes the fixed-seed draws.
+     - puts a binding row at risk
+     - make mc runs 300 samples of the 5 nA crossing time at slow on the
+       extracted core, and the design aims at sigma/mean 0.0127 there.
+     - make mc, recorded in the design notes
+     - yes
+   * - D21
+     - A row that holds the schematic bias or the kit's buffer reads "on
+       the schematic" even with the core extracted.
+     - other
+     - The kit's buffer is simulated from its extracted layout (parasitics
+       "c"). The results table says which blocks are extracted, and each
+       run's netlist is the evidence.
+     - README results table; run netlists
+     - yes
+
+4 Review of the delay compensation
+----------------------------------
+
+On the first extraction of the core the comparator's constant delay and
+the loop lag came to about 2.2 us at typical, 2.6 us at slow and 1.6 us at
+fast, and linearity reached 3.35, 3.88 and 2.42 %. A resistor R_S in
+series with Cf (between the summing node and the top plates) makes VOUT
+step by I * R_S at reset release, which advances every crossing by
+R_S * Cf and cancels most of that delay. This change to the architecture
+was reviewed by working its cases on the extraction (R_S added by hand to
+the extracted netlist) and on the schematic, at the three corners and at
+the crossings of the supply and temperature ranges. The review found the
+faults below. What held: linearity 0.49, 0.74 and 0.53 % at typical, slow
+and fast, and 1.56 % at the worst crossing (ss, 1.5 V, 0 C, passives
+low), over-range at slow with 48 codes of margin, no false over-range at
+reset release, and phase margins of at least 60 deg at every crossing run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - Integrated noise at the decision rises from 0.70 to 1.06 mV rms at
+       typical (.noise on the stability loop, 5 kHz to 100 MHz), 0.21 % of
+       dV, just over the jitter stretch limit. Above about 100 kHz the
+       feedback is resistive, so the OTA's noise gain stays near
+       1 + R_S / R_IN.
+     - weakens the jitter stretch row (gates nothing)
+     - None now. The jitter estimate is built on the circuit with R_S, and
+       the OTA's input noise is the lever.
+     - jitter at typical
+     - no, the jitter estimate is not built yet
+   * - R2
+     - A model without the -R_S * Cf term is 2.0 % off at slow and 1.7 %
+       off at typical, the whole model agreement allowance.
+     - blocks model_agreement
+     - The model subtracts R_S * Cf with R_S taken from the simulated
+       netlist at each corner.
+     - model_agreement at every corner
+     - no, the model is not built yet
+   * - R3
+     - The netlist's comment said 800 kOhm and 1.6 us, where the PDK
+       simulates 859 kOhm (0.326 um effective width) and 1.72 us.
+     - minor
+     - The comment gives the simulated value and its corners.
+     - the core's netlist
+     - yes
+   * - R4
+     - Until R_S was drawn, LVS of the core failed and the extraction
+       simulated in the macro had no R_S.
+     - blocks CI
+     - R_S is drawn (862 um in 25 segments).
+     - lvs of signoff/pleolum_core.toml; linearity on the extraction
+     - yes
+   * - R5
+     - Outside signoff, m=1 on the R_S instance changed the bias start-up
+       at slow (dV 2.4 % short at reset release), because plain ngspice
+       runs without the hsa mode.
+     - low; a trap for the model's block runs
+     - m and mult are left off the core's resistor instances.
+     - the core's netlist
+     - yes
