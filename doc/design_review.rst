@@ -74,8 +74,8 @@ column says whether that bench exists in this release.
      - blocks linearity and mismatch as specified
      - pleolum_core is listed with its layout and capacitance extraction,
        and has its own analog configuration.
-     - report of signoff/pleolum.toml (pleolum_core.wiring_fF); the run
-       netlists of linearity and mismatch hold the extraction
+     - report of signoff/pleolum_core.toml (pleolum_core.wiring_fF); the
+       run netlists of linearity and mismatch hold the extraction
      - yes
    * - D7
      - The PTAT swing and the cap corners spread the crossing time from 80

@@ -74,6 +74,30 @@ the way.
        state.
      - The start-up node fell on VLO before the core had started.
      - Rejected; the core is pulled through RK instead.
+   * - Widening M1 to put VLO at 0.40 V raised the unit currents to
+       22.1 nA and the conversion current to 1.00 uA.
+     - MC1 was scaled to the new M1 by W/L alone.
+     - MC1 is W=9.3 L=4, 19.9 nA units at typical.
+   * - A cascode tap at 0.25 of R_DV left M2 53 mV of V_DS at slow and a
+       0.64 % change of dV over the supply range.
+     - The tap sat too low.
+     - The tap is at 0.35 of R_DV.
+   * - A follower from the header charging VLO left the bias near zero
+       current (dV 99 % short at release).
+     - Its gate bootstrapped to 2.2 V, then fell before the mirror moved,
+       as the start-up that injected into VLO had done.
+     - MSB, with its gate on the mirror gate, charges VLO only once the
+       mirror conducts.
+   * - With K=8 the bias landed between -0.54 % and +0.35 % of final at
+       slow for small changes of the start-up.
+     - A slow mode of 5 to 7 us, made worse when dips of dV pull the
+       cascode tap and squeeze M2.
+     - K=16.
+   * - Capacitance across R_DV (0.25 to 1 pF) or from VHI to ground
+       (0.5 pF), and 1 to 2 pF on VLO, slowed settling or moved the
+       start-up's landing by up to 1 %.
+     - Both loads sit inside the multiplier's loop.
+     - Rejected. VHI and VLO carry only their wiring.
 
 1.2 Integrator amplifier
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -295,61 +319,100 @@ the way.
 2 Corner crossings
 ------------------
 
-Each block's shortest bench was run once outside CI at the crossings the
-specification's ranges allow, with `make block` and the leaf netlists of this
-release. The comparator and OTA benches are fed from a bench bias, so their
-figures do not move with the passives. The table gives the main figures of
-each block.
+Each block's shortest bench was run once outside CI at the crossings that
+the specification's ranges allow, with `make crossings` (make block with
+the leaf netlists of this release). The comparator and OTA benches are fed
+from a bench bias, so their figures do not move with the passives. The
+first table gives the comparator and the amplifier.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 26 26 26
 
    * - Crossing
-     - Comparator delay at 10 mV/us, hysteresis
-     - OTA precharge, VOUT - VLO at rst fall, ramp delay
-     - Bias errors 32 us after release: dV, VLO, unit lines
+     - Comparator delay at 10, 5 and 1 mV/us, hysteresis, pair and tail V_DS
+     - Over-range force level of gb below VDDA
+     - OTA precharge, VOUT - VLO at rst fall, tail and pair V_SD
    * - ss, 1.5 V, 0 C, passives high
-     - 1.00 us, 7.6 mV
-     - 8.5 us, 0.30 mV, 0.34 us
-     - 0.60 %, 0.27 mV, 1.3 to 1.5 %
+     - 1.00, 1.08, 1.07 us, 7.6 mV, 0.27 and 0.18 V
+     - set 1.01 V, release 0.98 V
+     - 5.9 us, 0.27 mV, 0.56 and 0.34 V
    * - ss, 1.5 V, 0 C, passives low
-     - 1.00 us, 7.6 mV
-     - 7.9 us, 0.30 mV, 0.32 us
-     - 0.41 %, 0.18 mV, 1.1 to 1.4 %
+     - as above
+     - as above
+     - 4.7 us, 0.27 mV, 0.56 and 0.34 V
    * - ff, 1.5 V, 70 C, passives low
-     - 1.09 us, 8.4 mV
-     - 8.1 us, 0.53 mV, 0.33 us
-     - 0.49 %, 0.28 mV, 1.4 to 1.6 %
+     - 1.09, 1.20, 1.27 us, 8.4 mV, 0.49 and 0.26 V
+     - set 0.84 V, release 0.81 V
+     - 7.3 us, 0.92 mV, 0.86 and 0.13 V
    * - ff, 1.5 V, 70 C, passives high
-     - 1.09 us, 8.4 mV
-     - 8.9 us, 0.53 mV, 0.34 us
-     - 1.45 %, 0.82 mV, 3.7 to 4.3 %
+     - as above
+     - as above
+     - 9.4 us, 0.92 mV, 0.86 and 0.13 V
    * - tt, 1.8 V, 70 C, passives high
-     - 1.08 us, 8.3 mV
-     - 8.5 us, 0.27 mV, 0.33 us
-     - 0.93 %, 0.52 mV, 2.5 to 2.9 %
+     - 1.08, 1.19, 1.27 us, 8.3 mV, 0.70 and 0.25 V
+     - set 0.86 V, release 0.82 V
+     - 10.1 us, 0.33 mV, 1.08 and 0.20 V
    * - tt, 1.8 V, 0 C, passives low
-     - 1.02 us, 7.4 mV
-     - 7.7 us, 0.25 mV, 0.27 us
-     - 0.30 %, 0.13 mV, 1.0 to 1.2 %
+     - 1.02, 1.12, 1.18 us, 7.4 mV, 0.65 and 0.20 V
+     - set 0.99 V, release 0.95 V
+     - 4.3 us, 0.27 mV, 0.94 and 0.28 V
 
-Every block works at every crossing. Three figures are worth noting. The
-comparator's delay stays near 1.0 to 1.1 us, more than three times the
-0.3 us that the error budget allots (Pleolum architecture, Section 4), and
-Section 3.2 records why. The bias is slowest where the resistors are high
-and the temperature is 70 C: dV is 1.45 % and VLO 0.82 mV from final 32 us
-after release at ff, 1.5 V, against 2 % and the plan's 0.2 mV target for
-VLO. The unit currents on vbp and vbn are 4 % from final there. They bias
-only the OTA and the comparator, whose currents set speed and not the
-conversion gain, so the wake figure of the sign-off (dV, VLO and VHI) does
-not include them. The reset switch measured 9.9 to 23.6 kOhm over the
-crossings with its source at 0.45 V, and 30.5 kOhm at slow with its source
-at 0.5 V, near the slow VLO (R_on * Cf at most 0.07 us).
+The reset switch measured 9.1 to 19.3 kOhm over the crossings with its
+source at 0.40 V (R_on * Cf at most 0.04 us). The next table gives the bias
+block's release bench, with errors read 32 us after release.
 
-The whole macro was also run at 1.5 V on both supplies, at the three
-process corners with their passives and at 0 and 70 C
-(`make corners VDD=1.5`). The table gives the result of that run.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Crossing
+     - dV, VLO
+     - dV error, VLO error
+     - Unit line error p, n
+     - Sleep current
+   * - ss, 1.5 V, 0 C, passives high
+     - 441.4 mV, 442.5 mV
+     - 0.017 %, 0.014 mV
+     - 1.4, 1.6 %
+     - 0.021 nA
+   * - ss, 1.5 V, 0 C, passives low
+     - 444.0 mV, 453.1 mV
+     - 0.134 %, 0.083 mV
+     - 0.8, 0.9 %
+     - 0.021 nA
+   * - ff, 1.5 V, 70 C, passives low
+     - 560.9 mV, 349.4 mV
+     - 0.000 %, 0.000 mV
+     - 0.02, 0.02 %
+     - 0.13 nA
+   * - ff, 1.5 V, 70 C, passives high
+     - 557.5 mV, 336.0 mV
+     - 0.204 %, 0.194 mV
+     - 1.1, 1.2 %
+     - 0.13 nA
+   * - tt, 1.8 V, 70 C, passives high
+     - 558.1 mV, 352.3 mV
+     - 0.402 %, 0.390 mV
+     - 2.2, 2.4 %
+     - 0.11 nA
+   * - tt, 1.8 V, 0 C, passives low
+     - 445.6 mV, 437.3 mV
+     - 0.018 %, 0.013 mV
+     - 0.18, 0.21 %
+     - 0.027 nA
+
+Every block works at every crossing. The OTA's input pair is tightest at
+ff, 1.5 V, 70 C, where it keeps 0.13 V of V_SD (Section 4). The bias is
+slowest where the resistors are high and the temperature is 70 C (0.40 %
+and 0.39 mV 32 us after release at tt, 1.8 V), inside the wake row's 2 %
+but above the 0.2 % aim. In the review of the delay compensation the
+linearity bench ran at ss, 1.5 V, 0 C with passives low (1.56 %) and at
+ff, 1.5 and 1.95 V, 70 C with passives high (0.20 and 0.06 %).
+
+The whole macro, with the extracted core, was also run at 1.5 V on both
+supplies, at the three process corners with their passives and at 0 and
+70 C (`make corners VDD=1.5`). The table gives the result of that run.
 
 .. list-table::
    :header-rows: 1
@@ -361,40 +424,42 @@ process corners with their passives and at 0 and 70 C
      - VDDA current (uA)
      - VOUT - VLO (mV)
    * - ss, passives high, 0 C
-     - 104.85
-     - 104
-     - 0.688
-     - 0.34
-   * - ss, passives high, 70 C
-     - 131.14
-     - 131
-     - 0.828
+     - 101.78
+     - 101
+     - 0.718
      - 0.29
+   * - ss, passives high, 70 C
+     - 128.35
+     - 128
+     - 0.855
+     - 0.28
    * - tt, 0 C
-     - 93.87
-     - 93
-     - 0.772
-     - 0.35
+     - 90.98
+     - 90
+     - 0.795
+     - 0.32
    * - tt, 70 C
-     - 117.29
-     - 117
-     - 0.935
-     - 0.36
+     - 114.42
+     - 114
+     - 0.947
+     - 0.63
    * - ff, passives low, 0 C
-     - 83.25
-     - 83
-     - 0.891
-     - 0.38
+     - 80.68
+     - 80
+     - 0.903
+     - 0.41
    * - ff, passives low, 70 C
-     - 104.23
-     - 104
-     - 1.083
-     - 0.73
+     - 101.57
+     - 101
+     - 1.076
+     - 3.84
 
 The code stays inside 75 to 135 from cap high at 70 C to cap low at 0 C, as
-the PTAT law and the cap corners predict. The active current limit applies
-at typical only, and the fast, hot point draws 1.08 uA.
-
+the PTAT law and the cap corners predict, with 5 codes of margin at the
+low end. The command exits with an error because signoff also reports the
+rows that apply at typical alone (the 95 to 105 us window and the active
+current) at every point of the sweep. The fast, hot point draws 1.08 uA,
+and VOUT - VLO reaches 3.8 mV there (Section 4).
 3 Attempts at limits
 --------------------
 
@@ -469,6 +534,20 @@ mismatch runs of the bias block alone (mc_mm_switch=1).
        fast. Linearity 2.24 % worst at slow. Nine other sizings are recorded
        in Section 3.2.
 
+   * - 10
+     - Bias with K=16 (M1 and M2 W=40 L=4 units) and VLO at 0.40 V, the PMOS
+       mirror unchanged.
+     - sigma(dV)/dV 0.870 % over 300 samples (make mc VDD=1.5 CORNER=ss
+       TEMP=0, its bias-only part), from 1.118 %. Per-device threshold steps
+       on an earlier netlist of the same design (1.003 % over the same
+       seeds) gave the PMOS mirror 0.84 %, M1 0.31 %, M2 0.04 % and the
+       resistor ratio 0.12 %. A low-Vt mirror gave 1.57 %.
+   * - 11
+     - The drawn core (extracted) with the bias of attempt 10.
+     - 0.011863 over the row's 30 samples (signoff run of
+       signoff/pleolum.toml through .ci/run in a fresh clone) and 0.012528
+       over 300 samples (make mc VDD=1.5 CORNER=ss TEMP=0).
+
 Attempts 8 and 9 together bring the row to 0.013674 on its 30 samples at
 slow (signoff sim, mismatch bench). With the comparator of attempt 3 and the
 bias of attempt 8 the same samples give 0.015377.
@@ -481,6 +560,14 @@ lengthened its devices, and unloaded VLO so that the rest of the loop
 settles sooner. Its start-up still scales with the mirror gate voltage,
 which differs by a factor of two between typical and slow. A start-up
 whose pull follows I_B would give the slow corner more margin.
+
+Before the changes of this release the same design gave 0.013737 over 300
+samples at slow on the schematic (signoff sim with --samples 300), with
+sigma(dV)/dV at 1.00 %. That figure sits above the 0.0127 that a 30-sample
+row needs to pass 99 % of re-draws. At fixed bias current and wake-up time
+the PMOS mirror's share cannot be bought down much further, since each way
+of improving its matching lowers its transconductance against its gate
+capacitance.
 
 3.2 Comparator delay
 ^^^^^^^^^^^^^^^^^^^^
@@ -542,3 +629,99 @@ steps on which the chosen design of attempt 3 scores 4.07).
      - D with cross-coupled L=12, M11 0.63/6
      - 1.13, 1.10, 1.18
      - 3.40
+
+3.3 Linearity on the extracted core
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The row asks for 1/t over 2 to 20 nA within 3 % of reading of its
+straight-line fit at every corner, on the extracted core. The design aims
+at 2.1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - The core as first drawn, no delay compensation (signoff sim,
+       linearity bench, three corners).
+     - 3.35, 3.88 and 2.42 % at typical, slow and fast. Missed at typical
+       and slow. Fitting delay = a + b / I to the printed comparator delays
+       gives a constant part of 1.7 us, against 0.65 us on the schematic.
+   * - 2
+     - Comparator block bench with the extracted node loads, to find the
+       cause (make block with a loaded copy of its netlist).
+     - Delay at 5 mV/us 1.93 us against 1.15 us without the loads. A 6 fF
+       x node gives 1.50 us, a second stage at twice the current (M12 of
+       four units, M11 L=2, 42 nA more) 1.52 us, and both 1.25 us. Neither
+       reaches the 2.1 % aim at slow within the current budget.
+   * - 3
+     - R_S of 860 kOhm in series with Cf (advance R_S * Cf, 1.72 us at
+       typical), drawn, and shorter comparator wiring.
+     - 0.15, 0.25 and 0.31 % at typical, slow and fast (signoff sim on the
+       extraction), and 1.56 % at the worst crossing of the supply and
+       temperature ranges (ss, 1.5 V, 0 C, passives low) in the review of
+       the change. Met with margin.
+
+3.4 Bias settling at reset release
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The design aims at dV within 0.2 % of its final value at reset release at
+every corner, against the 2 % of the wake row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - The first cut's start-up with the new bias core.
+     - Up to 2.4 % off at release.
+   * - 2
+     - A start-up whose shut-off follows VLO (MSB, MSN), K=8, swept.
+     - Up to 0.54 % off.
+   * - 3
+     - K=16, cascode tap at 0.35 of R_DV, RK 800 um.
+     - Within 0.11 % (dV) and 0.06 mV (VLO) 100 ns before the rst edge at
+       every corner and ramp, from re-runs of the wake decks. The wake
+       bench reads at the edge and reports 0.13 to 0.54 %, because the
+       reset switch's edge kicks VHI by about -4.6 mV.
+
+4 Open findings
+---------------
+
+The items below were found while closing this release and are left for
+the next one. No row misses because of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Finding
+     - Cause
+     - Effect now
+   * - At fast (ff, 1.95 V, 70 C) the OTA's open-loop gain is 56 dB
+       (stability bench), against the plan's 70 dB, and VOUT - VLO at
+       reset release reads 3.8 mV.
+     - VLO, centred at 0.40 V at typical, falls to 0.35 V at fast, so the
+       OTA's input pair keeps only about 0.09 V of V_SD above its NMOS
+       loads.
+     - A gain error of about 1 % at fast and an offset charge, both
+       straight in 1/t. Linearity and conversion are met at fast. The
+       first-stage loads need a lower gate voltage.
+   * - The rst edge kicks VHI by about -4.6 mV.
+     - Coupling of the switching nets into VHI, which has no decoupling
+       and a source of several megaohms.
+     - It recovers before the trip, and the wake figure reads it at the
+       edge.
+   * - The integrated noise at the decision is about 1.06 mV rms at
+       typical with R_S, 0.21 % of dV.
+     - Review finding R1.
+     - The jitter stretch row is not built yet.
+   * - Active current at typical is 0.936 uA, 64 nA below the limit.
+     - The faster start-up raises the warm-up mean from 1.15 to 1.28 uA.
+     - Met.
