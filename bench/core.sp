@@ -24,22 +24,17 @@ Cpd ipd 0 10p
 Iph ipd 0 {iph + idark}
 
 * ----------------------------------------------------------------- bias and core
-* The bias block is not drawn, so its schematic is included here and the
-* wiring between the two blocks keeps the macro's estimated loads.
-Xbias vdda 0 pd_a vbp vbn vlo vhi pleolum_bias
-Xcore vdda 0 pd_a vbp vbn vlo vhi rst ipd vout trip pleolum_core
+* The front end as the macro holds it. The bias block is not drawn, so its
+* schematic is included here.
+Xdut vdda 0 pd_a rst ipd trip pleolum_afe
 Xbuf_trip trip 0 0 vddd vddd trip_out sky130_fd_sc_hd__buf_1
 
-Cvbp_wire vbp 0 20f
-Cvbn_wire vbn 0 20f
-Cvlo_wire vlo 0 20f
-Cvhi_wire vhi 0 10f
-
+.include ../spice/pleolum_afe.spice
 .include ../build/xschem/pleolum_bias.spice
 
 .control
 set num_threads=1
-save rst trip vout vlo vhi
+save rst trip xdut.vlo xdut.vhi
 tran 50n 240u 0 200n
 
 meas tran t_rst  when v(rst)=0.9 fall=1
@@ -48,8 +43,8 @@ meas tran t_trip when trip_converting=0.9 rise=1
 let t_cross_us = (t_trip - t_rst) * 1e6
 echo "t_cross_us = $&t_cross_us"
 
-meas tran vlo_rst find v(vlo) at=t_rst
-meas tran vhi_rst find v(vhi) at=t_rst
+meas tran vlo_rst find v(xdut.vlo) at=t_rst
+meas tran vhi_rst find v(xdut.vhi) at=t_rst
 let dv_mv = (vhi_rst - vlo_rst) * 1e3
 echo "dv_mv = $&dv_mv"
 .endc
