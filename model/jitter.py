@@ -18,7 +18,11 @@
 # The comparator's own input noise is not in the .noise circuit.
 
 import math
+import os
 import re
+import sys
+
+from model import bench, blocks, crossing, netlist, simulation
 
 SPECTRUM_LINE = re.compile(r"^\s*(\S+)\s+(\S+)\s*$")
 
@@ -87,3 +91,49 @@ def jitter_pct(sigma_v, slope, t_cross):
     if slope <= 0 or t_cross <= 0:
         raise JitterError(f"slope and crossing time must be positive, got {slope} and {t_cross}")
     return sigma_v / slope / t_cross * 100.0
+
+
+# ----------------------------------------------------------------- bench
+# Run by signoff as the command bench `jitter` at typical: the model's block
+# runs give the slope, the crossing time and the comparator's delay, and the
+# .noise deck runs beside them on the schematic leaves of the loop.
+
+NOISE_DECK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench", "noise.sp")
+
+
+def noise_deck(header, cells):
+    loop = os.path.join(os.path.dirname(NOISE_DECK), "integrator_loop.spice")
+    body = simulation.template(NOISE_DECK).replace(".include integrator_loop.spice", f'.include "{loop}"')
+    return simulation.deck("pleolum integrator noise at the comparator's input", header, cells, body)
+
+
+def main():
+    try:
+        header, cells, folder = bench.signoff_paths()
+        place = os.path.join(folder, "model")
+        parameters, _, _ = blocks.characterise(header, cells, place, {"noise": noise_deck(header, cells)})
+        with open(os.path.join(place, "noise", "noise_spectrum.txt")) as handle:
+            frequencies, densities = read_spectrum(handle)
+
+        result = crossing.crossing(parameters, bench.CHECK_CURRENT)
+        delay = crossing.comparator_line(parameters, result.slope)[1]
+        f_comp = comparator_bandwidth(delay)
+        sigma = decision_noise_rms(frequencies, densities, result.time, f_comp)
+    except (OSError, JitterError, blocks.BlockError, crossing.ModelError, netlist.NetlistError,
+            simulation.SimulationError) as error:
+        print(f"jitter: {error}", file=sys.stderr)
+        return 1
+
+    print("* estimate from .noise at the decision, not a transient noise run")
+    bench.figure("comparator_delay_us", delay * 1e6)
+    bench.figure("comparator_bandwidth_khz", f_comp / 1e3)
+    bench.figure("noise_rms_mv", sigma * 1e3)
+    bench.figure("slope_mv_us", result.slope / 1e3)
+    bench.figure("t_model_us", result.time * 1e6)
+    bench.figure("jitter_ns", sigma / result.slope * 1e9)
+    bench.figure("jitter_pct", jitter_pct(sigma, result.slope, result.time), 4)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
