@@ -114,7 +114,8 @@ column says whether that bench exists in this release.
      - other
      - Target 0.5 mV rms at the decision (0.1 %).
      - jitter at typical
-     - no, the jitter estimate is not built yet
+     - yes; the estimate reads 0.80 mV (0.161 %), over the target and
+       under the stretch limit
 
 2 Review of the first cut
 -------------------------
@@ -236,8 +237,9 @@ PDK's files before the layout was started.
      - The layout fault is one that LVS sees. The model-moving circuit
        fault goes into the bias, which stays a schematic.
      - faults check of both configurations
-     - layout fault yes (cf_top_via_missing, caught by LVS); the
-       model-moving fault no, the model is not built yet
+     - yes: cf_top_via_missing, caught by LVS, and rdv_short (R_DV 10 %
+       short in the bias), which moves the model's dV and is caught by
+       conversion_typical
    * - D20
      - 30 samples give sigma/mean a 13 % standard error, and every re-draw
        of the core changes the fixed-seed draws.
@@ -290,18 +292,20 @@ reset release, and phase margins of at least 60 deg at every crossing run.
        feedback is resistive, so the OTA's noise gain stays near
        1 + R_S / R_IN.
      - weakens the jitter stretch row (gates nothing)
-     - None now. The jitter estimate is built on the circuit with R_S, and
-       the OTA's input noise is the lever.
+     - None. The jitter estimate is built on the circuit with R_S and
+       weights the noise by the comparator's response; it reads 0.161 %.
+       The OTA's input noise is the lever if it must fall.
      - jitter at typical
-     - no, the jitter estimate is not built yet
+     - yes
    * - R2
      - A model without the -R_S * Cf term is 2.0 % off at slow and 1.7 %
        off at typical, the whole model agreement allowance.
      - blocks model_agreement
      - The model subtracts R_S * Cf with R_S taken from the simulated
-       netlist at each corner.
+       netlist at each corner (the 25 extracted segments, 882 kOhm at
+       typical).
      - model_agreement at every corner
-     - no, the model is not built yet
+     - yes
    * - R3
      - The netlist's comment said 800 kOhm and 1.6 us, where the PDK
        simulates 859 kOhm (0.326 um effective width) and 1.72 us.

@@ -316,6 +316,49 @@ the way.
        expanded it.
      - abspath is applied to the list.
 
+1.7 Model and jitter estimate
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The comparator's trip-level run failed at slow, where a measure fell
+       out of its interval.
+     - The run held rst high so that the OTA followed a ramp on its VLO
+       port, and at 1.5 V the input pair has no headroom near VHI.
+     - The comparator runs integrate a bench current that steps from 20 nA
+       to the current under test 100 mV under VHI, so the comparator sees
+       its own driver and VHI.
+   * - VOUT read at the trip carried the comparator's own kick.
+     - The first stage couples back into VOUT as it switches.
+     - The trip level is the straight VOUT line, fitted 60 to 25 mV under
+       VHI, extrapolated to the trip time.
+   * - One straight line of trip level against ramp rate left 0.7 mV of
+       residual over 0.5 to 10 mV/us.
+     - The delay falls from about 2.5 to 1.4 us across that range.
+     - The model takes the secant between the measured rates on either side
+       of the slope (Section 3.5).
+   * - A DC sweep of the amplifier took 79 s.
+     - Every point of the sweep solves the whole front end.
+     - Three operating points and one AC run, 2 s.
+   * - Values set by one analysis were gone after the next op, and echo
+       printed six digits.
+     - ngspice keeps vectors per plot.
+     - Values pass between analyses as set variables, and small offsets
+       are printed in mV or uV.
+   * - The noise deck's spectrum could not be found under the plot name
+       noise1.
+     - reset and the operating points before .noise number the plots
+       differently.
+     - The deck steps back from the integrated plot with setplot previous.
+   * - .noise stopped with "no AC value" and no convergence.
+     - The supply had been named as the input source.
+     - A separate reference source with an AC value of 1.
+
 2 Corner crossings
 ------------------
 
@@ -691,6 +734,33 @@ every corner, against the 2 % of the wake row.
        bench reads at the edge and reports 0.13 to 0.54 %, because the
        reset switch's edge kicks VHI by about -4.6 mV.
 
+3.5 Model agreement
+^^^^^^^^^^^^^^^^^^^
+
+The row asks for the model's crossing time at 10 nA within 2 % of the
+extracted front end at every corner. Each figure is signed, model minus
+transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - Comparator from the follower run, one straight line of trip level
+       against ramp rate.
+     - +0.068 % at typical, +0.458 % at fast. The slow run failed (1.7).
+   * - 2
+     - The same run, with the secant between measured rates.
+     - +0.206 % at typical.
+   * - 3
+     - Comparator from integrating runs at 0.5, 1, 2, 5 and 10 mV/us, the
+       secant, and R_S from the extracted segments (signoff sim of the model
+       bench at each corner).
+     - +0.116, +0.125 and +0.405 % at typical, slow and fast. Met.
+
 4 Open findings
 ---------------
 
@@ -719,9 +789,19 @@ the next one. No row misses because of them.
      - It recovers before the trip, and the wake figure reads it at the
        edge.
    * - The integrated noise at the decision is about 1.06 mV rms at
-       typical with R_S, 0.21 % of dV.
+       typical with R_S over 5 kHz to 100 MHz.
      - Review finding R1.
-     - The jitter stretch row is not built yet.
+     - Weighted by the comparator's response (93 kHz) and the ramp's
+       duration, it is 0.80 mV, and the jitter estimate reads 0.161 %
+       against the stretch row's 0.2 %.
+   * - At fast the model's loop lag is about 0.3 us short. The VOUT
+       intercept grows 0.497 mV/nA on the transistors over 2.5 to 20 nA
+       against 0.308 mV/nA in the model.
+     - Not found. At release the summing node moves 0.44 mV where the
+       amplifier's unity-gain frequency (1.20 MHz) predicts 0.77 mV, while
+       the operating points and a step from 10 to 20 nA mid-ramp agree with
+       the AC figure. At typical the two agree within 0.03 us.
+     - The model reads 0.41 % late at fast, inside the 2 % of the row.
    * - Active current at typical is 0.936 uA, 64 nA below the limit.
      - The faster start-up raises the warm-up mean from 1.15 to 1.28 uA.
      - Met.
