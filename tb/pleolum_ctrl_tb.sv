@@ -46,10 +46,25 @@ module pleolum_ctrl_tb;
         @(posedge clk);
         #(PERIOD_NS / 3) pd = 1'b0;
         released = $realtime;
+        reset_released(released);
+    endtask
+
+    task automatic reset_released(input realtime released);
         @(negedge rst);
         expect_true($realtime - released >= 34 * PERIOD_NS && $realtime - released <= 35 * PERIOD_NS,
                     "rst falls 34 to 35 cycles after PD release");
         expect_true(!pd_a && !done, "analog on while converting");
+    endtask
+
+    // A PD pulse of the given width, checked at its start and its end
+    task automatic pd_pulse(input real width_periods, input string state, output realtime released);
+        pd = 1'b1;
+        #1;
+        expect_true(pd_a && rst && !done && code == 0, {"sleep values at once on a PD pulse in ", state});
+        #(width_periods * PERIOD_NS - 1);
+        expect_true(pd_a && rst && !done && code == 0, {"sleep values to the end of a PD pulse in ", state});
+        pd = 1'b0;
+        released = $realtime;
     endtask
 
     task automatic wait_done(input int limit, output bit seen);
@@ -67,8 +82,12 @@ module pleolum_ctrl_tb;
     // Trip at a fixed time after rst falls, in periods, and check CODE.
     task automatic convert_at(input real trip_periods, input int expected);
         realtime released;
-        bit seen;
         wake(released);
+        convert_after_reset(trip_periods, expected);
+    endtask
+
+    task automatic convert_after_reset(input real trip_periods, input int expected);
+        bit seen;
         #(trip_periods * PERIOD_NS) trip = 1'b1;
         wait_done(10, seen);
         expect_true(seen, $sformatf("DONE after a trip at %0.2f periods", trip_periods));
@@ -137,6 +156,47 @@ module pleolum_ctrl_tb;
 
         // and the next conversion is clean
         convert_at(10.5, 10);
+
+        // PD pulse in SLEEP, after pd_sync is released and before warm-up
+        @(posedge clk);
+        #(PERIOD_NS / 3) pd = 1'b0;
+        repeat (2) @(posedge clk);
+        #(PERIOD_NS / 3);
+        expect_true(pd_a && rst && !done, "in SLEEP before the pulse");
+        pd_pulse(0.4, "SLEEP", released);
+        reset_released(released);
+        convert_after_reset(20.5, 20);
+
+        // PD pulse in WARMUP, between two clock edges
+        @(posedge clk);
+        #(PERIOD_NS / 3) pd = 1'b0;
+        repeat (12) @(posedge clk);
+        #(PERIOD_NS / 3);
+        expect_true(!pd_a && rst && !done, "in WARMUP before the pulse");
+        pd_pulse(0.4, "WARMUP", released);
+        reset_released(released);
+        convert_after_reset(30.5, 30);
+
+        // PD pulse in CONVERT, across two clock edges
+        wake(released);
+        repeat (100) @(posedge clk);
+        #(PERIOD_NS / 3);
+        expect_true(!pd_a && !rst && !done, "in CONVERT before the pulse");
+        pd_pulse(1.5, "CONVERT", released);
+        reset_released(released);
+        convert_after_reset(40.5, 40);
+
+        // PD pulse in FINISH, with CODE 60 latched
+        wake(released);
+        #(60.5 * PERIOD_NS) trip = 1'b1;
+        wait_done(10, seen);
+        expect_true(seen && code == 60, "in FINISH with CODE 60 before the pulse");
+        repeat (3) @(posedge clk);
+        trip = 1'b0;
+        #(PERIOD_NS / 3);
+        pd_pulse(0.4, "FINISH", released);
+        reset_released(released);
+        convert_after_reset(70.5, 70);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
