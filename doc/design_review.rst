@@ -48,7 +48,9 @@ column says whether that bench exists in this release.
      - TRIP synchroniser held clear while rst is high. CODE held at 0 or
        above, and 0 means over range.
      - logic bench (CODE 0 for TRIP high from release, pulses in warm-up
-       cycles 30 and 31 ignored, CODE k, 4095 on no trip, PD mid-conversion)
+       cycles 30 and 31 ignored, CODE k, 4095 on no trip, a PD pulse in
+       each of SLEEP, WARMUP, CONVERT and FINISH); planted faults
+       trip_sync_not_cleared and warmup_one_cycle_short
      - yes
    * - D4
      - Standard-Vt PMOS has no headroom at ss, 1.5 V, 0 C, so neither the
