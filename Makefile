@@ -134,10 +134,103 @@ pex: layout netlists
 	signoff extract signoff/pleolum_core.toml pleolum_core
 	signoff sim signoff/pleolum_core.toml core --corner typical --out build/signoff/pex
 
-# ----------------------------------------------------------------- not built yet
-# These parts stand in signoff/pending, and each target fails until it exists.
-model flow sweep:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# ----------------------------------------------------------------- model
+# make model I=5e-9 CORNER=ss: fresh block runs at the corner through the
+# model bench, then the model's terms at I (A, or a comma-separated list)
+# and its check at 10 nA against the extracted front end.
+I         ?= 1e-8
+MODEL_OUT := build/signoff/model
+
+model: netlists layout
+	@mkdir -p build/signoff
+	@MODEL_CURRENTS=$(I) signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER)) \
+	  --out $(MODEL_OUT) > $(MODEL_OUT).log 2>&1 || { cat $(MODEL_OUT).log; exit 1; }
+	@$(PYTHON) -m model.report $(MODEL_OUT)/spec/model/$(call corner_name,$(CORNER)) --current $(I)
+
+# ----------------------------------------------------------------- controller flow
+# The controller through the kit's OpenROAD flow, afresh into build/flow,
+# then its slack, violation and size figures from the flow's reports.
+flow:
+	@bash flow/flow.sh
+
+# ----------------------------------------------------------------- sweeps
+# make sweep writes the long records into doc/results, each from its own
+# target, so that make -j runs them side by side. Every run is one
+# single-threaded ngspice through signoff sim. A run that fails still writes
+# its row, and the closing summary lists such rows and exits non-zero.
+# Reduced pass: make sweep SWEEP_POINTS=4 SWEEP_SAMPLES=4 SWEEP_TEMPS=0,70
+# SWEEP_STEPS=1 SWEEP_RESULTS=build/work/sweep/results
+SWEEP_POINTS   ?= 20
+SWEEP_SAMPLES  ?= 300
+SWEEP_TEMPS    ?= 0,10,20,30,40,50,60,70
+SWEEP_SUPPLIES ?= 1.5,1.95
+SWEEP_RAMPS    ?= 10u,1m
+SWEEP_STEPS    ?= 3
+SWEEP_JOBS     ?= 1
+SWEEP_RESULTS  ?= doc/results
+SWEEP_BUILD    ?= netlists rtl layout
+SWEEP_WORK     := build/work/sweep
+SWEEP_CONFIG   := $(SWEEP_WORK)/sweep.toml
+SWEEP_CORNERS  ?= slow typical fast
+SWEEP          := $(PYTHON) -m model.sweep
+
+SWEEP_RECORDS    := sweep-linearity sweep-mismatch sweep-temperature sweep-limits sweep-overrange sweep-wake
+LINEARITY_RUNS   := $(SWEEP_CORNERS:%=sweep-linearity-%)
+OVERRANGE_RUNS   := $(SWEEP_CORNERS:%=sweep-overrange-%)
+LIMIT_SEARCHES   := sweep-limits-cpd-up sweep-limits-fclk-down sweep-limits-fclk-up
+
+.PHONY: sweep plots sweep-setup sweep-limits-reference $(SWEEP_RECORDS) $(LINEARITY_RUNS) \
+        $(OVERRANGE_RUNS) $(LIMIT_SEARCHES)
+
+sweep: $(SWEEP_RECORDS)
+	@$(SWEEP) summary --results $(SWEEP_RESULTS)
+
+sweep-setup: $(SWEEP_BUILD)
+	@$(SWEEP) config $(SWEEP_CONFIG)
+
+# 1/t and CODE from 1 to 20 nA, transistors and model
+sweep-linearity: $(LINEARITY_RUNS)
+	@$(SWEEP) linearity-write --corners $(SWEEP_CORNERS) --work $(SWEEP_WORK)/linearity \
+	  --results $(SWEEP_RESULTS)
+
+$(LINEARITY_RUNS): sweep-linearity-%: sweep-setup
+	@$(SWEEP) linearity-run --corner $* --points $(SWEEP_POINTS) --jobs $(SWEEP_JOBS) \
+	  --out $(SWEEP_WORK)/linearity/$* --results $(SWEEP_RESULTS)
+
+# crossing time at 5 nA, mismatch samples at slow
+sweep-mismatch: sweep-setup
+	@$(SWEEP) mismatch --samples $(SWEEP_SAMPLES) --jobs $(SWEEP_JOBS) \
+	  --out $(SWEEP_WORK)/mismatch --results $(SWEEP_RESULTS)
+
+# crossing time at 10 nA against temperature
+sweep-temperature: sweep-setup
+	@$(SWEEP) temperature --temps $(SWEEP_TEMPS) --supplies $(SWEEP_SUPPLIES) --jobs $(SWEEP_JOBS) \
+	  --out $(SWEEP_WORK)/temperature --results $(SWEEP_RESULTS)
+
+# photodiode capacitance and clock range that still read within 1 %
+sweep-limits: $(LIMIT_SEARCHES)
+	@$(SWEEP) limits-write --steps $(SWEEP_STEPS) --out $(SWEEP_WORK)/limits --results $(SWEEP_RESULTS)
+
+sweep-limits-reference: sweep-setup
+	@$(SWEEP) limits-reference --out $(SWEEP_WORK)/limits --results $(SWEEP_RESULTS)
+
+$(LIMIT_SEARCHES): sweep-limits-%: sweep-limits-reference
+	@$(SWEEP) limits-search --search $* --steps $(SWEEP_STEPS) --out $(SWEEP_WORK)/limits
+
+# over-range and dark codes, whole macro
+sweep-overrange: $(OVERRANGE_RUNS)
+	@$(SWEEP) overrange-write --corners $(SWEEP_CORNERS) --work $(SWEEP_WORK)/overrange \
+	  --results $(SWEEP_RESULTS)
+
+$(OVERRANGE_RUNS): sweep-overrange-%: sweep-setup
+	@$(SWEEP) overrange-run --corner $* --out $(SWEEP_WORK)/overrange/$* --results $(SWEEP_RESULTS)
+
+# bias error against time on both supply ramps
+sweep-wake: sweep-setup
+	@$(SWEEP) wake --ramps $(SWEEP_RAMPS) --out $(SWEEP_WORK)/wake --results $(SWEEP_RESULTS)
+
+plots:
+	$(PYTHON) -m model.plots --results doc/results --out doc
 
 # ----------------------------------------------------------------- checks
 test:
