@@ -1,0 +1,513 @@
+.. ============================================================================
+.. datasheet.rst -- Pleolum photocurrent-to-time converter datasheet
+.. ============================================================================
+
+Pleolum photocurrent-to-time converter
+======================================
+
+1 Description
+-------------
+
+Pleolum is a SKY130 hard macro that converts a photodiode current of 2 to
+20 nA into a crossing time and a 12-bit code. It draws under 1 uA from the
+analog supply while it converts and a fraction of a nanoampere while powered
+down, so a battery-powered smoke, turbidity or flame sensor can wake it,
+take one sample and power it down again.
+
+The photocurrent is integrated on a 2 pF MIM feedback capacitor Cf by a
+two-stage Miller amplifier that holds the photodiode at VLO (about 0.40 V).
+The output VOUT ramps from VLO until a continuous-time comparator with
+internal hysteresis trips at VHI, dV = VHI - VLO higher. A controller counts
+the clock from the integrator's reset release to the trip and latches the
+count as CODE, then powers the analog blocks down.
+
+dV is set by a beta-multiplier bias and is proportional to absolute
+temperature, so the crossing time follows
+
+.. math::
+
+   t_{cross} \approx \frac{C_f \, dV(T)}{I_{PD}}, \qquad
+   dV(T) = \frac{R_{DV}}{R_B} \, n \, \frac{kT}{q} \ln K
+
+with no dependence on the supply or on the resistor corner. A resistor R_S
+in series with Cf makes VOUT step by I * R_S at reset release. That advances
+every crossing by R_S * Cf and cancels most of the comparator's and the
+loop's constant delay, which would otherwise bend 1/t.
+
+.. code-block:: text
+
+               +------------------------ reset switch (rst) -------------------+
+               |                                                               |
+    IPD --R_IN-+ SUM --R_S-- Cf 2 pF ------------------------------------------+
+               |                                                               |
+               +--[- amplifier ]-------------------- VOUT ---------------------+--[+ comparator ]-- TRIP
+       VLO --------[+          ]--- gb (over range) ------------------------------> force        |
+                                                                    VHI -----[-              ]     v
+    bias: beta multiplier, dV branch, start-up --> VBP VBN VLO VHI             controller: CLK, PD
+                                                                               --> DONE, CODE[11:0]
+
+2 Pins
+------
+
+The macro has the pins below. Inputs and outputs of the controller are
+buffered by sky130_fd_sc_hd__buf_1 cells on VDDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdda
+     - supply
+     - analog supply, 1.5 to 1.95 V
+   * - vddd
+     - supply
+     - digital supply, at the voltage of vdda
+   * - vss
+     - ground
+     - common ground and substrate
+   * - ipd
+     - analog
+     - photodiode cathode, held at VLO while converting; the anode goes to vss
+   * - clk
+     - input
+     - conversion clock, 1 MHz nominal
+   * - pd
+     - input
+     - power-down, active high, asynchronous assert
+   * - done
+     - output
+     - high once CODE is valid, until pd is asserted
+   * - code[11:0]
+     - output
+     - clock periods from reset release to the trip, binary
+
+3 Operating conditions
+----------------------
+
+The macro meets the characteristics of Section 4 within the conditions
+below. The photodiode capacitance and the clock range are the limits within
+which a 10 nA conversion still reads within 1 % at typical, measured by
+`make sweep` (doc/results/limits_summary.csv).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - analog supply vdda
+     - 1.5
+     - 1.8
+     - 1.95
+     - V
+   * - digital supply vddd
+     - 
+     - vdda
+     - 
+     - V
+   * - junction temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - photocurrent, linear range
+     - 2
+     - 
+     - 20
+     - nA
+   * - photodiode capacitance
+     - 
+     - 10
+     - @@CPD_MAX@@
+     - pF
+   * - photodiode dark current
+     - 
+     - 0.05
+     - 
+     - nA
+   * - clock frequency
+     - @@FCLK_MIN@@
+     - 1
+     - @@FCLK_MAX@@
+     - MHz
+   * - clock edges (bench: 1 kOhm source, 5 ns edges)
+     - 
+     - 5
+     - 
+     - ns
+
+
+4 Electrical characteristics
+----------------------------
+
+The figures below hold within the operating conditions, with the bench
+photodiode (10 pF, 50 pA dark) and a 1 MHz clock unless a condition says
+otherwise. Typical is tt, 1.8 V, 27 C; slow is ss, 1.5 V, 0 C with resistors
+and capacitors high; fast is ff, 1.95 V, 70 C with resistors and capacitors
+low. The Run column names the run that made each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Command
+   * - S
+     - `signoff run signoff/pleolum.toml` through `.ci/run` in a fresh clone of
+       this release
+   * - W
+     - `make sweep` of this release, whose records are in doc/results
+   * - K
+     - `make corners VDD=1.5` on the drawn core of this release (doc/notes.rst,
+       Section 2)
+   * - F
+     - `make flow` of this release
+
+The Source column says what was simulated. "Extracted core" is the drawn
+core's capacitance extraction with the bias block as a transistor
+schematic, the kit's extracted buffers and the controller's RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 8 8 8 6 6 20
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+     - Source
+   * - crossing time t_cross
+     - 10 nA, typical
+     - 
+     - 99.91
+     - 
+     - us
+     - S
+     - extracted core
+   * - crossing time t_cross
+     - 10 nA, slow, typical, fast
+     - 99.91
+     - 
+     - 101.78
+     - us
+     - S
+     - extracted core
+   * - crossing time t_cross
+     - 10 nA, tt, 0 to 70 C, 1.5 and 1.95 V
+     - @@T_MIN@@
+     - 
+     - @@T_MAX@@
+     - us
+     - W
+     - extracted core
+   * - CODE
+     - 10 nA, 1 MHz, slow, typical, fast
+     - 99
+     - 99
+     - 101
+     - 
+     - S
+     - extracted core
+   * - CODE
+     - 10 nA, 1 MHz, ss, tt, ff at 0 and 70 C, 1.5 V
+     - 80
+     - 
+     - 128
+     - 
+     - K
+     - extracted core
+   * - dV = VHI - VLO
+     - typical
+     - 
+     - 485.8
+     - 
+     - mV
+     - S
+     - schematic bias
+   * - VLO
+     - slow, typical, fast
+     - 349.5
+     - 403.0
+     - 442.5
+     - mV
+     - S
+     - schematic bias
+   * - 1/t linearity, worst point
+     - 2 to 20 nA, slow, typical, fast
+     - 
+     - 0.15
+     - 0.31
+     - %
+     - S
+     - extracted core
+   * - 1/t linearity, worst point
+     - 1 to 20 nA, 20 points, slow, typical, fast
+     - 
+     - @@LIN_TYP@@
+     - @@LIN_MAX@@
+     - %
+     - W
+     - extracted core
+   * - 1/CODE linearity, worst point
+     - 1 to 20 nA, 1 MHz, slow, typical, fast
+     - 
+     - 0.46
+     - 1.97
+     - %
+     - S
+     - model
+   * - sigma / mean of t_cross
+     - 5 nA, slow, 30 samples
+     - 
+     - 
+     - 0.01186
+     - 
+     - S
+     - extracted core
+   * - sigma / mean of t_cross
+     - 5 nA, slow, 300 samples
+     - 
+     - 
+     - @@MC300@@
+     - 
+     - W
+     - extracted core
+   * - rms jitter of t_cross
+     - 10 nA, typical, estimate from .noise
+     - 
+     - 0.161
+     - 
+     - %
+     - S
+     - schematic leaves, model
+   * - VDDA current, PD release to DONE
+     - 10 nA, typical
+     - 
+     - 0.936
+     - 
+     - uA
+     - S
+     - extracted core
+   * - VDDA current, PD release to DONE
+     - 10 nA, slow, fast
+     - 0.718
+     - 
+     - 1.196
+     - uA
+     - S
+     - extracted core
+   * - VDDA current, powered down
+     - fast
+     - 
+     - 0.45
+     - 
+     - nA
+     - S
+     - extracted core
+   * - reset release after PD falls
+     - 10 us and 1 ms supply ramps, every corner
+     - 34.17
+     - 
+     - 34.81
+     - us
+     - S
+     - extracted core
+   * - bias error at reset release
+     - 10 us and 1 ms ramps, every corner
+     - 
+     - 
+     - 0.52
+     - %
+     - S
+     - extracted core
+   * - loop phase margin, integrating
+     - slow, typical, fast
+     - 68.8
+     - 
+     - 84.4
+     - deg
+     - S
+     - schematic leaves
+   * - loop phase margin, in reset
+     - slow, typical, fast
+     - 63.7
+     - 
+     - 75.0
+     - deg
+     - S
+     - schematic leaves
+   * - model crossing time against transistors
+     - 10 nA, slow, typical, fast
+     - 
+     - 0.12
+     - 0.41
+     - %
+     - S
+     - model, extracted core
+
+The fast corner draws more than 1 uA while converting. The specification
+sets the active current at typical, where it is met.
+
+
+@@TRANSFER@@
+
+6 Timing
+--------
+
+A conversion starts when pd falls and ends when done rises. The sequence
+below is counted in periods T of clk, and the table gives the events.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - Time and condition
+   * - pd falls
+     - asynchronous; the release is synchronised by two flip-flops
+   * - analog blocks on (pd_a falls)
+     - at the third rising clk edge after pd falls
+   * - integrator reset released (rst falls)
+     - 34 to 35 T after pd falls, after 32 T of warm-up
+   * - TRIP rises
+     - t_cross after rst falls
+   * - done rises, CODE valid
+     - 2 to 3 T after TRIP rises; rst and pd_a rise on the same edge
+   * - no trip
+     - done rises with CODE = 4095, 4098 T after rst falls
+   * - pd rises
+     - done, CODE and the analog blocks return to sleep at once
+
+CODE counts the whole clock periods from the reset release to the trip:
+
+.. math::
+
+   \mathrm{CODE} = \left\lfloor t_{cross} \, f_{clk} \right\rfloor
+
+because TRIP passes a two-stage synchroniser and the controller subtracts
+its latency from the count. The clock phase at the trip spreads CODE by one
+count. A PD pulse in any state powers the macro down, and the next falling
+edge of pd starts a new conversion.
+
+7 Over-range and dark codes
+---------------------------
+
+A photocurrent too large for the integrator to follow pulls the amplifier's
+boost gate low, which forces TRIP high through the comparator's force
+input. Such a conversion reads CODE 0 or a code below that of 20 nA, never a
+code that looks like a dark reading. With no trip before the count reaches
+its end, CODE is 4095. @@CODES_TABLE@@
+
+
+8 Model
+-------
+
+The Python model in model/ predicts the crossing time and CODE at any
+current from block runs made at the corner in question. It is the
+reference for records too long to simulate on transistors, such as the
+1/CODE line from 1 to 20 nA. The crossing time is
+
+.. math::
+
+   t_{cross} = \frac{C_f (1 + \varepsilon) \, (dV + V_{od} - V_{start})}
+                    {I_{PD} + I_{dark} + I_{leak}}
+               - \frac{(R_S + R_{on}) \, C_f}{1 + \varepsilon}
+               + \tau_{lag} + t_d,
+   \qquad
+   \varepsilon = \frac{1 + C_{sum}/C_f}{A_0},
+   \qquad
+   \tau_{lag} = \frac{1 + C_{sum}/C_f}{\omega_u (1 + \varepsilon)}
+
+The table below lists where each parameter comes from. Every block run
+uses the netlist that signoff simulates at the corner, so the core is its
+capacitance extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Parameter
+     - Block run
+   * - C_f
+     - each MIM unit between the feedback nets and VOUT, simulated at the
+       corner, plus the extracted coupling of those nets to VOUT
+   * - R_S, R_on
+     - the extracted R_S segments and the reset switch, simulated at the
+       corner
+   * - A_0, omega_u
+     - the amplifier in its loop, three operating points and one AC run
+   * - VLO, VHI, V_start, I_leak
+     - a dark conversion (no photocurrent): VHI against time, VOUT - VLO
+       extrapolated to the reset release, and the drift of VOUT
+   * - V_od, t_d
+     - the trip level of VOUT against VHI at ramp rates of 0.5 to
+       10 mV/us; the intercept of the secant through the two nearest rates
+       is the fixed overdrive V_od and its slope the true delay t_d
+
+`make model I=5e-9 CORNER=ss` prints the terms at one current and corner,
+from fresh block runs, with the model's check against the extracted front
+end at 10 nA. @@MODEL_TABLE@@
+
+The jitter estimate weights the .noise spectrum of VOUT against VHI, with
+VOUT held at VHI, by the comparator's single-pole response (time constant
+t_d) and by the difference between the start and the end of the ramp. The
+transistors are silent in a transient, so the figure is an estimate from
+.noise and not a measurement.
+
+
+9 Implementation
+----------------
+
+The drawn core holds R_IN, the amplifier, Cf, R_S, the reset switch and the
+comparator, drawn by one Magic script (layout/pleolum_core.tcl) with
+common-centroid input pairs, dummies, Cf as a 2 x 2 array of MIM units and
+a guard ring. The bias generator is a transistor schematic, and the
+controller is hardened separately through the kit's OpenROAD flow. The
+table below gives the physical figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Figure
+     - Run
+   * - core area
+     - 9843 um2
+     - make layout
+   * - core devices (LVS)
+     - 116, matched
+     - signoff run signoff/pleolum_core.toml
+   * - core DRC (Magic, KLayout)
+     - 0 errors
+     - signoff run signoff/pleolum_core.toml
+   * - controller cells (sky130_fd_sc_hd)
+     - @@FLOW_CELLS@@
+     - make flow
+   * - controller core area
+     - @@FLOW_AREA@@
+     - make flow
+   * - controller setup slack, slow, 10 MHz, 5 % derate
+     - @@FLOW_SETUP@@
+     - make flow
+   * - controller hold slack, fast, 5 % derate
+     - @@FLOW_HOLD@@
+     - make flow
+   * - controller routing and antenna violations
+     - @@FLOW_VIOLATIONS@@
+     - make flow
+
+.. figure:: pleolum_core_layout.png
+   :width: 60 %
+
+   The drawn core (generated by layout/render_png.py).
+
