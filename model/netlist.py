@@ -197,7 +197,7 @@ def series_chain(elements, start, end):
         onward = [(other, item) for other, item in graph[net] if item is not previous]
         if net != start and len(onward) != 1:
             raise NetlistError(f"the resistor path from {start} branches or stops at {net}")
-        ahead = [(other, item) for other, item in onward if _reaches(graph, other, end, {net})]
+        ahead = [(other, item) for other, item in onward if end in _reachable(graph, other, {net})]
         if len(ahead) != 1:
             raise NetlistError(f"{len(ahead)} resistor paths leave {net} towards {end}")
         following, previous = ahead[0]
@@ -208,30 +208,22 @@ def series_chain(elements, start, end):
     return chain
 
 
-def _reaches(graph, net, end, seen):
-    stack, seen = [net], set(seen)
+def _reachable(graph, start, blocked=()):
+    """Nets reached from start through resistors; blocked nets are reached but not crossed."""
+    found, stack = set(), [start]
     while stack:
         here = stack.pop()
-        if here == end:
-            return True
-        if here in seen:
+        if here in found:
             continue
-        seen.add(here)
-        stack.extend(other for other, _ in graph.get(here, []))
-    return False
+        found.add(here)
+        if here not in blocked:
+            stack.extend(other for other, _ in graph.get(here, []))
+    return found
 
 
 def input_nets(elements):
     """Nets tied to the summing node through resistors alone."""
-    graph = _resistor_graph(elements)
-    found, stack = set(), [SUM]
-    while stack:
-        net = stack.pop()
-        if net in found:
-            continue
-        found.add(net)
-        stack.extend(other for other, _ in graph.get(net, []))
-    return found
+    return _reachable(_resistor_graph(elements), SUM)
 
 
 def feedback_network(elements):
