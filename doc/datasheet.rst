@@ -203,9 +203,9 @@ schematic, the kit's extracted buffers and the controller's RTL.
      - extracted core
    * - crossing time t_cross
      - 10 nA, tt, 0 to 70 C, 1.5 and 1.95 V
-     - @@T_MIN@@
+     - 90.96
      - 
-     - @@T_MAX@@
+     - 114.42
      - us
      - W
      - extracted core
@@ -250,10 +250,18 @@ schematic, the kit's extracted buffers and the controller's RTL.
      - S
      - extracted core
    * - 1/t linearity, worst point
-     - 1 to 20 nA, 20 points, slow, typical, fast
+     - 2 to 20 nA, 15 log-spaced points, slow, typical, fast
      - 
-     - @@LIN_TYP@@
-     - @@LIN_MAX@@
+     - 0.22
+     - 0.49
+     - %
+     - W
+     - extracted core
+   * - 1/t at 1 nA off the 2 to 20 nA line
+     - slow, typical, fast
+     - 
+     - 0.97
+     - 1.87
      - %
      - W
      - extracted core
@@ -277,7 +285,7 @@ schematic, the kit's extracted buffers and the controller's RTL.
      - 5 nA, slow, 300 samples
      - 
      - 
-     - @@MC300@@
+     - 0.01253
      - 
      - W
      - extracted core
@@ -358,7 +366,30 @@ The fast corner draws more than 1 uA while converting. The specification
 sets the active current at typical, where it is met.
 
 
-@@TRANSFER@@
+5 Transfer function
+-------------------
+
+Within the linear range the reciprocal of the crossing time is a straight
+line in the photocurrent, and CODE follows it at the clock's resolution:
+
+.. math::
+
+   \frac{1}{t_{cross}} \approx \frac{I_{PD} + I_{dark}}{C_f \, dV(T)},
+   \qquad
+   t_{cross}(T) \approx t_{cross}(T_0) \, \frac{T}{T_0}
+
+dV is proportional to absolute temperature, so the crossing time at a given
+current rises by about 0.33 % per kelvin. At 10 nA, tt, the crossing
+time is 90.96 us at 0 C and 114.42 us at 70 C, and it stays within 0.13 %
+of the line t = 0.3330 us/K * T at both 1.5 and 1.95 V, which differ by at
+most 0.04 % (`make sweep`, doc/results/temperature.csv). The capacitor corners
+move Cf, and with it the crossing time, by about +13.6 % and -12.7 %, so
+without trim the gain spreads from about 80 % to 130 % of its typical
+value across process, passives and temperature. A system that needs
+absolute accuracy calibrates the gain once per part.
+
+@@PLOTS_TRANSFER@@
+
 
 6 Timing
 --------
@@ -386,6 +417,16 @@ below is counted in periods T of clk, and the table gives the events.
      - done rises with CODE = 4095, 4098 T after rst falls
    * - pd rises
      - done, CODE and the analog blocks return to sleep at once
+
+.. code-block:: text
+
+   clk    _|~|_|~|_|~|_|~|_ ... _|~|_|~|_|~|_ ... _|~|_|~|_|~|_|~|_
+   pd     ~~~~\_____________________________________________________
+   pd_a   ~~~~~~~~~~~~~~\________________________________/~~~~~~~~~
+   rst    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\________________/~~~~~~~~~
+   TRIP   ___________________________________________/~~~~~~~~~~~~~~
+   done   ________________________________________________/~~~~~~~~~
+                         |<-- 32 T -->|<-- t_cross -->|
 
 CODE counts the whole clock periods from the reset release to the trip:
 
@@ -455,7 +496,120 @@ capacitance extraction.
 
 `make model I=5e-9 CORNER=ss` prints the terms at one current and corner,
 from fresh block runs, with the model's check against the extracted front
-end at 10 nA. @@MODEL_TABLE@@
+end at 10 nA.
+
+The table below gives the model's parameters and terms at 10 nA in run S, with
+its error against the extracted front end at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Term
+     - Unit
+     - Typical
+     - Slow
+     - Fast
+   * - Cf (units and coupling)
+     - pF
+     - 2.0197
+     - 2.2765
+     - 1.7784
+   * - R_S
+     - kOhm
+     - 881.7
+     - 958.8
+     - 796.3
+   * - amplifier DC gain
+     - dB
+     - 82.5
+     - 84.8
+     - 57.0
+   * - amplifier unity-gain frequency
+     - MHz
+     - 1.736
+     - 1.295
+     - 1.195
+   * - dV at the trip
+     - mV
+     - 488.0
+     - 441.4
+     - 561.9
+   * - fixed overdrive V_od
+     - mV
+     - 8.35
+     - 7.25
+     - 10.37
+   * - start error V_start
+     - mV
+     - 1.47
+     - 0.99
+     - 5.70
+   * - summing-node leakage
+     - pA
+     - 0.40
+     - 0.43
+     - 0.44
+   * - Cf dV / I at 2 pF
+     - us
+     - 97.12
+     - 87.84
+     - 111.83
+   * - capacitor error
+     - us
+     - +0.96
+     - +12.15
+     - -12.39
+   * - finite gain
+     - us
+     - +0.04
+     - +0.03
+     - +0.93
+   * - comparator overdrive
+     - us
+     - +1.68
+     - +1.64
+     - +1.85
+   * - start error
+     - us
+     - -0.30
+     - -0.22
+     - -1.02
+   * - leakage
+     - us
+     - -0.004
+     - -0.004
+     - -0.004
+   * - advance at release, R_S and R_on
+     - us
+     - -1.80
+     - -2.22
+     - -1.42
+   * - loop lag
+     - us
+     - +0.55
+     - +0.67
+     - +0.88
+   * - comparator delay t_d
+     - us
+     - +1.71
+     - +1.89
+     - +1.29
+   * - model crossing time
+     - us
+     - 99.95
+     - 101.77
+     - 101.95
+   * - extracted transistors
+     - us
+     - 99.83
+     - 101.64
+     - 101.53
+   * - model error
+     - %
+     - +0.12
+     - +0.13
+     - +0.41
 
 The jitter estimate weights the .noise spectrum of VOUT against VHI, with
 VOUT held at VHI, by the comparator's single-pole response (time constant
@@ -483,7 +637,7 @@ table below gives the physical figures.
      - Run
    * - core area
      - 9843 um2
-     - make layout
+     - signoff run signoff/pleolum_core.toml
    * - core devices (LVS)
      - 116, matched
      - signoff run signoff/pleolum_core.toml
@@ -491,20 +645,20 @@ table below gives the physical figures.
      - 0 errors
      - signoff run signoff/pleolum_core.toml
    * - controller cells (sky130_fd_sc_hd)
-     - @@FLOW_CELLS@@
-     - make flow
+     - 286 (without taps and fill)
+     - make flow, in run S
    * - controller core area
-     - @@FLOW_AREA@@
-     - make flow
+     - 7214 um2 (2588 um2 of cells)
+     - make flow, in run S
    * - controller setup slack, slow, 10 MHz, 5 % derate
-     - @@FLOW_SETUP@@
-     - make flow
+     - 6.62 ns
+     - make flow, in run S
    * - controller hold slack, fast, 5 % derate
-     - @@FLOW_HOLD@@
-     - make flow
+     - 0.12 ns
+     - make flow, in run S
    * - controller routing and antenna violations
-     - @@FLOW_VIOLATIONS@@
-     - make flow
+     - 0
+     - make flow, in run S
 
 .. figure:: pleolum_core_layout.png
    :width: 60 %
