@@ -124,7 +124,7 @@ which a 10 nA conversion still reads within 1 % at typical, measured by
    * - photodiode capacitance
      - 
      - 10
-     - @@CPD_MAX@@
+     - 33.6
      - pF
    * - photodiode dark current
      - 
@@ -141,6 +141,11 @@ which a 10 nA conversion still reads within 1 % at typical, measured by
      - 5
      - 
      - ns
+
+The photodiode capacitance was searched upward from 10 pF in whole-macro
+conversions at 10 nA, typical. The reading stays within 1 % at 20, 28.3 and
+33.6 pF (0.64, 0.97 and -0.47 %) and falls 3.5 % short at 36.7 pF, where the
+warm-up no longer brings IPD to VLO. @@FCLK_NOTE@@
 
 
 4 Electrical characteristics
