@@ -132,9 +132,9 @@ which a 10 nA conversion still reads within 1 % at typical, measured by
      - 
      - nA
    * - clock frequency
-     - @@FCLK_MIN@@
+     - 0.0101
      - 1
-     - @@FCLK_MAX@@
+     - 1.54
      - MHz
    * - clock edges (bench: 1 kOhm source, 5 ns edges)
      - 
@@ -144,8 +144,22 @@ which a 10 nA conversion still reads within 1 % at typical, measured by
 
 The photodiode capacitance was searched upward from 10 pF in whole-macro
 conversions at 10 nA, typical. The reading stays within 1 % at 20, 28.3 and
-33.6 pF (0.64, 0.97 and -0.47 %) and falls 3.5 % short at 36.7 pF, where the
-warm-up no longer brings IPD to VLO. @@FCLK_NOTE@@
+33.6 pF (0.64, 0.97 and -0.47 %) and falls 3.5 % short at 36.7 pF. There
+IPD sits 2.55 mV below VLO at reset release, against about 1.1 mV of
+I * R_IN drop at 10 pF, which points to an unfinished precharge; that cause
+was not tested separately. Both limits were measured at typical only.
+
+The clock was searched down and up from 1 MHz in the same way. A reading
+counts as within 1 % when the crossing time is within 1 % of the 1 MHz
+reference and CODE / f_clk is within 1 % of the crossing time plus one
+clock period, the controller's quantization. The crossing time does not
+depend on the clock below 1 MHz, so the lower limit, 10.1 kHz, is where a
+100 us crossing still gives one count, and in practice the clock is chosen
+for resolution: one count is 1 / (t_cross f_clk) of the reading. Above
+1 MHz the crossing time reads 0.90 % long at 1.54 MHz and 1.38 % long at
+1.68 MHz, so 1.54 MHz is the upper limit. The likely cause is the shorter
+warm-up of 32 periods, in which the bias has less time to settle before
+the reset release; that was not tested separately.
 
 
 4 Electrical characteristics
@@ -393,7 +407,28 @@ without trim the gain spreads from about 80 % to 130 % of its typical
 value across process, passives and temperature. A system that needs
 absolute accuracy calibrates the gain once per part.
 
-@@PLOTS_TRANSFER@@
+The figures below show the crossing time and its 1/t error against the
+photocurrent at each corner, for the model and the extracted transistors
+side by side, and the crossing time against temperature (`make sweep`,
+drawn by `make plots` with model/plots.py).
+
+.. figure:: sweep_linearity.png
+   :width: 90 %
+
+   Crossing time and 1/t error against the line fitted on 2 to 20 nA
+   (doc/results/linearity.csv).
+
+.. figure:: sweep_temperature.png
+   :width: 80 %
+
+   Crossing time at 10 nA against temperature at 1.5 and 1.95 V, tt
+   (doc/results/temperature.csv).
+
+.. figure:: sweep_mismatch.png
+   :width: 80 %
+
+   Crossing time at 5 nA over 300 fixed-seed mismatch samples, slow
+   (doc/results/mismatch.csv).
 
 
 6 Timing
@@ -433,6 +468,17 @@ below is counted in periods T of clk, and the table gives the events.
    done   ________________________________________________/~~~~~~~~~
                          |<-- 32 T -->|<-- t_cross -->|
 
+The bias settles during the 32 warm-up periods. The figure below shows the
+largest error of dV, VLO and VHI against their final values after PD falls,
+on a 10 us and a 1 ms supply ramp at typical (doc/results/wake.csv). On the
+1 ms ramp PD falls while the supply is still rising, so the error stays
+near 0.2 % until the ramp ends.
+
+.. figure:: sweep_wake.png
+   :width: 80 %
+
+   Bias error against time from PD release, typical.
+
 CODE counts the whole clock periods from the reset release to the trip:
 
 .. math::
@@ -451,7 +497,45 @@ A photocurrent too large for the integrator to follow pulls the amplifier's
 boost gate low, which forces TRIP high through the comparator's force
 input. Such a conversion reads CODE 0 or a code below that of 20 nA, never a
 code that looks like a dark reading. With no trip before the count reaches
-its end, CODE is 4095. @@CODES_TABLE@@
+its end, CODE is 4095.
+
+The table below gives the codes of over-range and dark conversions at each
+corner, from whole-macro runs (`make sweep`, doc/results/overrange.csv).
+Every over-range current reads at most the code of 20 nA, and a dark input
+reads 4095.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Photocurrent
+     - Slow
+     - Typical
+     - Fast
+   * - 20 nA (reference)
+     - 51
+     - 50
+     - 51
+   * - 0.2 uA
+     - 6
+     - 5
+     - 5
+   * - 0.5 uA
+     - 0
+     - 0
+     - 2
+   * - 1 uA
+     - 0
+     - 0
+     - 0
+   * - 2 uA
+     - 0
+     - 0
+     - 0
+   * - none (50 pA dark current only)
+     - 4095
+     - 4095
+     - 4095
 
 
 8 Model

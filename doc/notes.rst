@@ -359,6 +359,64 @@ the way.
      - The supply had been named as the input source.
      - A separate reference source with an AC value of 1.
 
+1.8 Controller flow
+^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first routed controller had -12.24 ns of setup slack from TRIP
+       to its first synchroniser stage and -11.19 ns from PD.
+     - The 10 ns bound on the asynchronous inputs also counted the 20 ns
+       input delay given to every port.
+     - PD and TRIP get no input delay, so the bound covers the path from
+       the port to its first flip-flop alone.
+   * - The flow would hand the SDC's 100 ns period to ABC as 100 ps (found
+       in the flow's scripts, not in a run).
+     - The flow reads the number after -period as picoseconds for ABC.
+     - ABC_CLOCK_PERIOD_IN_PS is set in flow/config.mk.
+
+1.9 Sweeps
+^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first sweep deck printed no code.
+     - It read v(vddd) without saving it.
+     - vddd is saved.
+   * - Dark conversions were voided.
+     - The trip measure fails on a dark input, and signoff voids a run
+       whose later lines use a failed measure.
+     - The measure is preset, the lines after it are guarded, and the sweep
+       configuration lists it in may_fail.
+   * - The dark conversion timed out.
+     - 4.1 ms of simulated time at 1 MHz passed the 30-minute run limit.
+     - The sweep benches allow 120 minutes.
+   * - The model's column stayed empty.
+     - The model is a command bench and writes command.log, not run.log.
+     - command.log is read where it exists.
+   * - A pass at one corner wrote failed rows for the other two.
+     - The merge steps read every corner.
+     - They take SWEEP_CORNERS.
+   * - The wake record read 0.267 % at reset release where the wake bench
+       reads 0.476 %.
+     - The echoed release time had six digits, and the rst edge moves the
+       error by about 0.1 % in 30 ps.
+     - The seven-digit measure lines are used.
+   * - The full sweep ended with an error and no failed run.
+     - The closing summary took the word "failed" in a header comment for a
+       failed row.
+     - Only comments with "failed:" count.
+
 2 Corner crossings
 ------------------
 
@@ -802,6 +860,18 @@ the next one. No row misses because of them.
        the operating points and a step from 10 to 20 nA mid-ramp agree with
        the AC figure. At typical the two agree within 0.03 us.
      - The model reads 0.41 % late at fast, inside the 2 % of the row.
+   * - A clock faster than 1.54 MHz reads more than 1 % long at 10 nA
+       (1.38 % at 1.68 MHz, 3.2 % at 2 MHz, make sweep).
+     - Most likely the warm-up of 32 periods, which shortens with the
+       clock, leaves the bias short of its final value at reset release;
+       not tested separately.
+     - The datasheet limits the clock to 1.54 MHz. A warm-up counted in
+       time rather than periods would lift it.
+   * - A photodiode of 36.7 pF reads 3.5 % short at 10 nA (make sweep).
+     - IPD sits 2.55 mV below VLO at reset release against 1.1 mV at
+       10 pF, which points to an unfinished precharge; not tested
+       separately.
+     - The datasheet limits the photodiode to 33.6 pF.
    * - Active current at typical is 0.936 uA, 64 nA below the limit.
      - The faster start-up raises the warm-up mean from 1.15 to 1.28 uA.
      - Met.

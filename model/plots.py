@@ -41,7 +41,8 @@ def plot_linearity(results, out):
                      "error_model_pct", "error_transistor_pct"])
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
     drawn = 0
-    for corner in sorted({row["corner"] for row in rows}):
+    present = {row["corner"] for row in rows}
+    for corner in [c for c in COLOURS if c in present] + sorted(present - set(COLOURS)):
         mine = [row for row in rows if row["corner"] == corner]
         current = [c * 1e9 if c is not None else None for c in values(mine, "current_a")]
         colour = COLOURS.get(corner)

@@ -348,7 +348,7 @@ def model_points(corner, values, out):
             with open(run_log(run.folder), errors="replace") as handle:
                 points.update(read_model_points(handle))
         except (OSError, SweepError) as error:
-            return {}, f"model bench: {error}"
+            return {}, f"model bench failed: {error}"
     if runs[0].error:
         return {}, f"model bench failed: {runs[0].error}"
     matched = {}
@@ -356,7 +356,8 @@ def model_points(corner, values, out):
         near = [p for p in points if math.isclose(p, value, rel_tol=1e-3)]
         if near:
             matched[value] = points[near[0]]
-    note = f"model bench of {CONFIG} (parameters from its own block runs at this corner), {len(matched)} of {len(values)} currents"
+    note = (f"model bench of {CONFIG} (parameters from its own block runs at this corner), "
+            f"{len(matched)} of {len(values)} currents")
     return matched, note if len(matched) == len(values) else note + " (failed: currents missing)"
 
 
@@ -443,7 +444,8 @@ def linearity_write(arguments):
     runs = f"{count(ran, 'whole-macro conversion')} of signoff sim at {', '.join(arguments.corners)}"
     netlist = "; ".join(sorted(netlists)) or "none"
     comments = header(CONVERSION, runs, netlist, *models,
-                      "each run stops at 135 % of the nominal crossing time 1 pC / (I + 50 pA) after the warm-up, so a missing DONE is a failed row",
+                      "each run stops at 135 % of the nominal crossing time 1 pC / (I + 50 pA) after the warm-up, "
+                      "and a row without DONE has no code",
                       "error columns: signed (1/x - fit) / (1/x) in percent, line fitted on 2 to 20 nA")
     write_csv(os.path.join(arguments.results, "linearity.csv"), comments, LINEARITY_COLUMNS, rows)
     write_csv(os.path.join(arguments.results, "linearity_error.csv"),
@@ -516,7 +518,8 @@ def mismatch(arguments):
               MISMATCH_COLUMNS, rows)
     write_csv(os.path.join(arguments.results, "mismatch_summary.csv"),
               header("bench/mismatch.sp", runs_text, note,
-                     "sample standard deviation (n - 1); signoff_sigma_over_mean is signoff's own figure of the same runs"),
+                     "sample standard deviation (n - 1); signoff_sigma_over_mean is signoff's own figure "
+                     "of the same runs"),
               MISMATCH_SUMMARY_COLUMNS, [summary])
     return 0
 
@@ -565,11 +568,13 @@ def temperature(arguments):
                         os.path.join(arguments.out, f"vdd_{vdd:g}_temp_{temp:g}"))[0]
 
     runs = run_points(points, worker, arguments.jobs)
-    runs_text = (f"{count(len(points), 'whole-macro conversion')} of signoff sim at typical (tt, passives typical), 10 nA, "
+    runs_text = (f"{count(len(points), 'whole-macro conversion')} of signoff sim at typical "
+                 f"(tt, passives typical), 10 nA, "
                  f"VDDA = VDDD = {', '.join(f'{v:g}' for v in supplies)} V, {arguments.temps.replace(',', ', ')} C")
     write_csv(os.path.join(arguments.results, "temperature.csv"),
               header(CONVERSION, runs_text, first_note(runs),
-                     "ptat_us: least-squares fit t = k * (T + 273.15) at each supply; deviation_pct: t against that fit"),
+                     "ptat_us: least-squares fit t = k * (T + 273.15) at each supply; "
+                     "deviation_pct: t against that fit"),
               TEMPERATURE_COLUMNS, temperature_rows(points, runs))
     return 0
 
@@ -882,15 +887,19 @@ def wake(arguments):
         try:
             if run.error or run.folder is None:
                 raise SweepError(run.error or "no run folder")
-            t_pd, t_rst = run.figures.get("t_pd_fall_s"), run.figures.get("t_rst_fall_s")
+            # The measure lines carry seven digits. The rst edge kicks VHI by
+            # about 0.1 % in 30 ps, so the echoed six-digit times are too coarse.
+            t_pd, t_rst = run.figures.get("t_pd_fall"), run.figures.get("t_rst_fall")
             if t_pd is None or t_rst is None or ramp_s is None:
                 raise SweepError("no PD or reset release in the log")
             with open(os.path.join(run.folder, "wake.txt")) as handle:
                 columns = read_waveform(handle)
             table, finals = wake_table(columns, t_pd, ramp_s)
-            at_release = wake_table(columns, t_rst, ramp_s, before_us=0, after_us=0)[0][0]
+            at_edge = wake_table(columns, t_rst, ramp_s, before_us=0, after_us=0)[0][0]
+            ahead = wake_table(columns, t_rst - 100e-9, ramp_s, before_us=0, after_us=0)[0][0]
             comments.append(f"ramp {ramp}: reset release {(t_rst - t_pd) * 1e6:.2f} us after PD release, "
-                            f"bias error there {at_release['bias_error_pct']:.3f} %, final dV "
+                            f"bias error {at_edge['bias_error_pct']:.3f} % at the rst edge (0.75 V) and "
+                            f"{ahead['bias_error_pct']:.3f} % 100 ns ahead of it, final dV "
                             f"{finals[0] * 1e3:.2f} mV, VLO {finals[1] * 1e3:.2f} mV, VHI {finals[2] * 1e3:.2f} mV")
             rows += table
         except (OSError, SweepError) as error:
@@ -908,8 +917,8 @@ def wake(arguments):
 # ----------------------------------------------------------------- summary of every record
 
 def failed_rows(path):
-    """Rows of a record whose status or comment says failed."""
-    failures = [line for line in comment_lines(path) if "failed" in line]
+    """Rows of a record whose status says failed, and comments that carry a failure."""
+    failures = [line for line in comment_lines(path) if "failed:" in line]
     with open(path) as handle:
         text = [line for line in handle if not line.startswith("#")]
     for row in csv.DictReader(text):

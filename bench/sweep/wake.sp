@@ -42,8 +42,6 @@ run
 echo "ramp_s = $&ramp_s"
 meas tran t_pd_fall  when v(pd)=0.75       fall=1
 meas tran t_rst_fall when v(xdut.rst)=0.75 fall=1
-echo "t_pd_fall_s = $&t_pd_fall"
-echo "t_rst_fall_s = $&t_rst_fall"
 
 * waveform for the record, one time column
 set wr_singlescale

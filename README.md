@@ -113,7 +113,16 @@ dV) by conversion_typical, and cf_top_via_missing by the core's LVS.
 Runs outside CI are recorded in doc/notes.rst: `make mc VDD=1.5 CORNER=ss
 TEMP=0` (300 samples of the 5 nA crossing time on the extracted core, and
 300 of the bias alone), `make corners VDD=1.5` and `make crossings` (each
-block's bench at the crossings of the supply and temperature ranges).
+block's bench at the crossings of the supply and temperature ranges). The
+long records of `make sweep` are CSV files in doc/results, each naming its
+generator, runs and netlist. The last full run (`make -j3 sweep`, 161
+simulations, 2 h 38 min, none failed) gives 1/t within 0.49 % over 2 to
+20 nA at every corner on the extracted core, the model within 0.8 % of the
+transistors over 1 to 20 nA, sigma/mean 0.012528 over 300 samples at slow,
+a crossing time proportional to absolute temperature within 0.13 %, and
+code 4095 for a dark input and at most the 20 nA code for 0.2 to 2 uA. The
+datasheet, doc/datasheet.rst, collects these figures with the run that made
+each.
 
 ## 3 Use
 
