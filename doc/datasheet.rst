@@ -185,8 +185,6 @@ low. The Run column names the run that made each figure.
    * - K
      - `make corners VDD=1.5` on the drawn core of this release (doc/notes.rst,
        Section 2)
-   * - F
-     - `make flow` of this release
 
 The Source column says what was simulated. "Extracted core" is the drawn
 core's capacitance extraction with the bias block as a transistor
