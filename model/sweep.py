@@ -13,7 +13,7 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from model import linearity, spread
+from model import linearity, simulation, spread
 
 CONFIG       = "signoff/pleolum.toml"
 GENERATOR    = "make sweep (model/sweep.py)"
@@ -25,7 +25,6 @@ TOLERANCE    = 0.01
 DARK_CODE    = 4095
 BRIGHT       = ("200n", "500n", "1u", "2u")
 FIGURE_LINE  = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-POINT_LINE   = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 # The sweep benches are not rows of the specification, so they live in a
 # configuration generated under build that includes the macro's own. A dark
@@ -81,19 +80,18 @@ def read_figures(lines):
 
 def read_model_points(lines):
     """'point current t_us code' lines of the model bench."""
+    lines = [line.rstrip("\n") for line in lines]
+    stray = next((line for line in lines if line.startswith("point") and line.split()[0] != "point"), None)
+    if stray is not None:
+        raise SweepError(f"unreadable model line: {stray.strip()!r}")
+    try:
+        rows = simulation.read_rows("\n".join(lines), "point", 3, "model bench")
+    except simulation.SimulationError as error:
+        raise SweepError(str(error)) from None
     points = {}
-    for line in lines:
-        if not line.startswith("point"):
-            continue
-        match = POINT_LINE.match(line.strip())
-        if not match:
-            raise SweepError(f"unreadable model line: {line.strip()!r}")
-        try:
-            current, time_us, code = (float(field) for field in match.groups())
-        except ValueError:
-            raise SweepError(f"unreadable model line: {line.strip()!r}") from None
-        if not all(math.isfinite(v) for v in (current, time_us, code)) or current <= 0:
-            raise SweepError(f"bad model point: {line.strip()!r}")
+    for current, time_us, code in rows:
+        if current <= 0:
+            raise SweepError(f"bad model point: current {current} A")
         points[current] = (time_us, code)
     return points
 
