@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 
 CELLS    := pleolum_bias pleolum_ota pleolum_comp pleolum_reset
 CORE     := pleolum_ota pleolum_comp pleolum_reset
-NETLISTS := $(CELLS:%=build/xschem/%.spice) build/lvs/pleolum_core.spice
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/lvs/pleolum_core.spice build/lvs/pleolum_bias.spice
 RTL      := rtl/pleolum_ctrl.sv
 VVP      := build/rtl/pleolum_ctrl.vvp
 
@@ -118,9 +118,9 @@ mc-bias: build/xschem/pleolum_bias.spice $(SPICEINIT)
 	@$(PYTHON) -m model.spread $(MC_BIAS_DIR)/samples.txt --expect $(MC_BIAS_N) > $(MC_BIAS_DIR)/summary.txt
 	@cat $(MC_BIAS_DIR)/summary.txt
 
-# ----------------------------------------------------------------- drawn core
-# The core is drawn afresh on every call, so that a changed script or device
-# table always reaches the GDS that signoff reads.
+# ----------------------------------------------------------------- drawn core and bias
+# Both cells are drawn afresh on every call, so that a changed script or
+# device table always reaches the GDS that signoff reads.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout:
@@ -129,6 +129,10 @@ layout:
 	  ../../layout/pleolum_core.tcl < /dev/null > magic.log 2>&1; \
 	  test -s pleolum_core.gds || { grep -i -B2 -A8 "error\|clash" magic.log; exit 1; }
 	@grep "^pleolum_core:" build/layout/magic.log
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/pleolum_bias.tcl < /dev/null > magic_bias.log 2>&1; \
+	  test -s pleolum_bias.gds || { grep -i -B2 -A8 "error\|clash" magic_bias.log; exit 1; }
+	@grep "^pleolum_bias:" build/layout/magic_bias.log
 
 pex: layout netlists
 	signoff extract signoff/pleolum_core.toml pleolum_core

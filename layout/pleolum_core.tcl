@@ -677,11 +677,11 @@ via2 $rz_x2 $rz_y2
 via1 $rz_x2 $rz_y2
 
 # ----------------------------------------------------------------- delay compensation resistor
-# R_S, 862 um in 25 segments, right of RZ and under CC, from sum (bottom
+# R_S, 1146 um in 25 segments, right of RZ and under CC, from sum (bottom
 # left) to cft (top right). cft runs on metal4 in the gap between Cf and CC
 # and stays clear of every switching net.
 
-set rs_length 34.48
+set rs_length 45.84
 set rs_x [expr {$cf_x2 - 1.2}]
 set rs_y [expr {$cc_y - 6.0 - ($rs_length - 0.16) / 2.0 - 2.13}]
 resistor RS $rs_length 25 $rs_x $rs_y

@@ -24,12 +24,12 @@ Xcf4  cft vout sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 * delay compensation in series with Cf
 * At reset release VOUT steps by I * R_S, which advances the trip by
 * R_S * Cf at every current and cancels most of the comparator's and the
-* loop's constant delay. The kit simulates 859 kOhm (0.326 um effective
-* width), 1.72 us at typical, 2.11 us at slow and 1.36 us at fast. A high
+* loop's constant delay. The kit simulates 1.14 MOhm (0.326 um effective
+* width), 2.29 us at typical, 2.81 us at slow and 1.81 us at fast. A high
 * resistor corner slows the bias currents, and so the comparator, while it
 * raises R_S. No m or mult here, because ngspice without its hsa mode then
 * treats the instance differently.
-Xrs   sum cft vss sky130_fd_pr__res_high_po w=0.35 l=862
+Xrs   sum cft vss sky130_fd_pr__res_high_po w=0.35 l=1146
 
 Xrst  sum vout rst vss pleolum_reset
 

@@ -320,10 +320,10 @@ C {devices/lab_pin.sym} 740 -40 0 0 {name=l74 lab=vlo}
 C {devices/lab_pin.sym} 780 -10 0 1 {name=l75 lab=nr}
 C {devices/lab_pin.sym} 780 -40 0 1 {name=l76 lab=vss}
 T {K = 16 units of M1} 720 5 0 0 0.2 0.2 {}
-T {bias lines, unit devices at I_B / 5} 240 130 0 0 0.3 0.3 {}
+T {bias lines, unit devices at I_B / 6} 240 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 220 0 0 {name=MC1
 L=4
-W=9.3
+W=6.7
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 300 190 0 1 {name=l77 lab=vbp}
 C {devices/lab_pin.sym} 260 220 0 0 {name=l78 lab=vlo}
 C {devices/lab_pin.sym} 300 250 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 300 220 0 1 {name=l80 lab=vss}
-T {M1 copy, 20 nA unit current} 240 265 0 0 0.2 0.2 {}
+T {M1 copy, 14 nA unit current} 240 265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 220 0 0 {name=MBP
 L=8
 W=0.5
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 280 510 0 1 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 260 480 0 0 {name=l95 lab=vss}
 T {sets I_B} 240 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 480 0 0 {name=RDV1
-L=2071.3
+L=2072.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -405,7 +405,7 @@ C {devices/lab_pin.sym} 520 510 0 1 {name=l97 lab=vlo}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l98 lab=vss}
 T {tap for the cascode gate} 480 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 760 480 0 0 {name=RDV2
-L=3846.7
+L=3849.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -584,14 +584,14 @@ C {devices/lab_pin.sym} 2680 770 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 2660 740 0 0 {name=l144 lab=vss}
 T {sets the mirror pull} 2640 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2920 740 0 0 {name=RV
-L=1200
+L=2400
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2920 710 0 1 {name=l145 lab=sv2}
 C {devices/lab_pin.sym} 2920 770 0 1 {name=l146 lab=vss}
 C {devices/lab_pin.sym} 2900 740 0 0 {name=l147 lab=vss}
-T {sets vbp pull current} 2880 785 0 0 0.2 0.2 {}
+T {sets vbp pull, about 40 nA a unit} 2880 785 0 0 0.2 0.2 {}
 T {estimated wire loads} 240 910 0 0 0.3 0.3 {}
 C {devices/capa.sym} 280 1000 0 0 {name=CW1
 m=1
@@ -637,5 +637,5 @@ T {st is precharged high in sleep. On release MST pulls the mirror gate down thr
 T {and MSB, a short copy of the mirror, charges vlo through MSBS once the mirror conducts.} 240 1150 0 0 0.3 0.3 {}
 T {MSN, a scaled copy of M1, drops st as vlo nears its final value at every corner, which ends} 240 1180 0 0 0.3 0.3 {}
 T {both pulls. While st is high MSV also joins vbp to the diode MR, so RV pulls vbp with the} 240 1210 0 0 0.3 0.3 {}
-T {OTA units near their unit current. A bare pull would drive each unit to about 500 nA.} 240 1240 0 0 0.3 0.3 {}
+T {OTA units near three times their unit current. A bare pull would drive each unit to about 500 nA.} 240 1240 0 0 0.3 0.3 {}
 T {MK takes its gate from a tap on R_DV, so M2 keeps its drain voltage as VDDA moves.} 240 1270 0 0 0.3 0.3 {}

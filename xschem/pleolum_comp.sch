@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 220 -630 0 1 {name=lM1a_t lab=tail}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=lM1a_g lab=vbn}
 C {devices/lab_pin.sym} 220 -570 0 1 {name=lM1a_b lab=vss}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=lM1a_k lab=vss}
-T {unit sinks, 100 nA tail} 140 -540 0 0 0.2 0.2 {}
+T {unit sinks, 71 nA tail} 140 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -600 0 0 {name=M1b
 L=8
 W=0.5
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 540 -630 0 1 {name=lM1b_t lab=tail}
 C {devices/lab_pin.sym} 500 -600 0 0 {name=lM1b_g lab=vbn}
 C {devices/lab_pin.sym} 540 -570 0 1 {name=lM1b_b lab=vss}
 C {devices/lab_pin.sym} 540 -600 0 1 {name=lM1b_k lab=vss}
-T {unit sinks, 100 nA tail} 460 -540 0 0 0.2 0.2 {}
+T {unit sinks, 71 nA tail} 460 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -600 0 0 {name=M1c
 L=8
 W=0.5
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 860 -630 0 1 {name=lM1c_t lab=tail}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=lM1c_g lab=vbn}
 C {devices/lab_pin.sym} 860 -570 0 1 {name=lM1c_b lab=vss}
 C {devices/lab_pin.sym} 860 -600 0 1 {name=lM1c_k lab=vss}
-T {unit sinks, 100 nA tail} 780 -540 0 0 0.2 0.2 {}
+T {unit sinks, 71 nA tail} 780 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 -600 0 0 {name=M1d
 L=8
 W=0.5
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 1180 -630 0 1 {name=lM1d_t lab=tail}
 C {devices/lab_pin.sym} 1140 -600 0 0 {name=lM1d_g lab=vbn}
 C {devices/lab_pin.sym} 1180 -570 0 1 {name=lM1d_b lab=vss}
 C {devices/lab_pin.sym} 1180 -600 0 1 {name=lM1d_k lab=vss}
-T {unit sinks, 100 nA tail} 1100 -540 0 0 0.2 0.2 {}
+T {unit sinks, 71 nA tail} 1100 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 -600 0 0 {name=M1e
 L=8
 W=0.5
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1500 -630 0 1 {name=lM1e_t lab=tail}
 C {devices/lab_pin.sym} 1460 -600 0 0 {name=lM1e_g lab=vbn}
 C {devices/lab_pin.sym} 1500 -570 0 1 {name=lM1e_b lab=vss}
 C {devices/lab_pin.sym} 1500 -600 0 1 {name=lM1e_k lab=vss}
-T {unit sinks, 100 nA tail} 1420 -540 0 0 0.2 0.2 {}
+T {unit sinks, 71 nA tail} 1420 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -600 0 0 {name=M2
 L=3
 W=4
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 540 -110 0 1 {name=lM10a_t lab=hs}
 C {devices/lab_pin.sym} 500 -80 0 0 {name=lM10a_g lab=vbn}
 C {devices/lab_pin.sym} 540 -50 0 1 {name=lM10a_b lab=h1}
 C {devices/lab_pin.sym} 540 -80 0 1 {name=lM10a_k lab=vss}
-T {stack of sinks, about 2 nA} 460 -20 0 0 0.2 0.2 {}
+T {stack of sinks, about 1.4 nA} 460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -80 0 0 {name=M10b
 L=20
 W=0.5
@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 860 -110 0 1 {name=lM10b_t lab=h1}
 C {devices/lab_pin.sym} 820 -80 0 0 {name=lM10b_g lab=vbn}
 C {devices/lab_pin.sym} 860 -50 0 1 {name=lM10b_b lab=h2}
 C {devices/lab_pin.sym} 860 -80 0 1 {name=lM10b_k lab=vss}
-T {stack of sinks, about 2 nA} 780 -20 0 0 0.2 0.2 {}
+T {stack of sinks, about 1.4 nA} 780 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 -80 0 0 {name=M10c
 L=20
 W=0.5
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 1180 -110 0 1 {name=lM10c_t lab=h2}
 C {devices/lab_pin.sym} 1140 -80 0 0 {name=lM10c_g lab=vbn}
 C {devices/lab_pin.sym} 1180 -50 0 1 {name=lM10c_b lab=h3}
 C {devices/lab_pin.sym} 1180 -80 0 1 {name=lM10c_k lab=vss}
-T {stack of sinks, about 2 nA} 1100 -20 0 0 0.2 0.2 {}
+T {stack of sinks, about 1.4 nA} 1100 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 -80 0 0 {name=M10d
 L=20
 W=0.5
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 1500 -110 0 1 {name=lM10d_t lab=h3}
 C {devices/lab_pin.sym} 1460 -80 0 0 {name=lM10d_g lab=vbn}
 C {devices/lab_pin.sym} 1500 -50 0 1 {name=lM10d_b lab=h4}
 C {devices/lab_pin.sym} 1500 -80 0 1 {name=lM10d_k lab=vss}
-T {stack of sinks, about 2 nA} 1420 -20 0 0 0.2 0.2 {}
+T {stack of sinks, about 1.4 nA} 1420 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=M10e
 L=20
 W=0.5
@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} 1820 -110 0 1 {name=lM10e_t lab=h4}
 C {devices/lab_pin.sym} 1780 -80 0 0 {name=lM10e_g lab=vbn}
 C {devices/lab_pin.sym} 1820 -50 0 1 {name=lM10e_b lab=vss}
 C {devices/lab_pin.sym} 1820 -80 0 1 {name=lM10e_k lab=vss}
-T {stack of sinks, about 2 nA} 1740 -20 0 0 0.2 0.2 {}
+T {stack of sinks, about 1.4 nA} 1740 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 180 0 0 {name=M11
 L=4
 W=0.42
@@ -334,7 +334,7 @@ C {devices/lab_pin.sym} 540 150 0 1 {name=lM12a_t lab=x}
 C {devices/lab_pin.sym} 500 180 0 0 {name=lM12a_g lab=vbn}
 C {devices/lab_pin.sym} 540 210 0 1 {name=lM12a_b lab=vss}
 C {devices/lab_pin.sym} 540 180 0 1 {name=lM12a_k lab=vss}
-T {unit sinks, 40 nA} 460 240 0 0 0.2 0.2 {}
+T {unit sinks, 28 nA} 460 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 180 0 0 {name=M12b
 L=8
 W=0.5
@@ -350,7 +350,7 @@ C {devices/lab_pin.sym} 860 150 0 1 {name=lM12b_t lab=x}
 C {devices/lab_pin.sym} 820 180 0 0 {name=lM12b_g lab=vbn}
 C {devices/lab_pin.sym} 860 210 0 1 {name=lM12b_b lab=vss}
 C {devices/lab_pin.sym} 860 180 0 1 {name=lM12b_k lab=vss}
-T {unit sinks, 40 nA} 780 240 0 0 0.2 0.2 {}
+T {unit sinks, 28 nA} 780 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 180 0 0 {name=M13
 L=0.5
 W=0.42
@@ -398,7 +398,7 @@ C {devices/lab_pin.sym} 1820 150 0 1 {name=lM15_t lab=ns}
 C {devices/lab_pin.sym} 1780 180 0 0 {name=lM15_g lab=vbn}
 C {devices/lab_pin.sym} 1820 210 0 1 {name=lM15_b lab=vss}
 C {devices/lab_pin.sym} 1820 180 0 1 {name=lM15_k lab=vss}
-T {starved: crowbar 40 nA at most} 1740 240 0 0 0.2 0.2 {}
+T {starved: crowbar 28 nA at most} 1740 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=M16
 L=1
 W=0.42

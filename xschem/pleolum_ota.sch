@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 220 -730 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} 180 -700 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 220 -670 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 220 -700 0 1 {name=l4 lab=vdda}
-T {11 bias units, 220 nA tail} 300 -695 0 0 0.2 0.2 {}
+T {11 bias units, 156 nA tail} 300 -695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -500 0 0 {name=M1
 L=5
 W=20
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 820 -730 0 1 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l26 lab=vbp}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l27 lab=out}
 C {devices/lab_pin.sym} 820 -700 0 1 {name=l28 lab=vdda}
-T {12 bias units, 240 nA} 900 -695 0 0 0.2 0.2 {}
+T {12 bias units, 170 nA} 900 -695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MD
 L=8
 W=0.5
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1520 -730 0 1 {name=l37 lab=vdda}
 C {devices/lab_pin.sym} 1480 -700 0 0 {name=l38 lab=vbp}
 C {devices/lab_pin.sym} 1520 -670 0 1 {name=l39 lab=bs}
 C {devices/lab_pin.sym} 1520 -700 0 1 {name=l40 lab=vdda}
-T {25 units, 500 nA precharge boost} 1600 -695 0 0 0.2 0.2 {}
+T {25 units, 355 nA precharge boost} 1600 -695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -550 0 0 {name=MP
 L=0.5
 W=1
@@ -267,7 +267,7 @@ T {280 kOhm, cancels RHP zero} 640 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -350 0 0 {name=CC model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -380 0 0 {name=l60 lab=cz}
 C {devices/lab_pin.sym} 600 -320 0 0 {name=l61 lab=out}
-T {0.17 pF, GBW near 1.8 MHz} 640 -370 0 0 0.2 0.2 {}
+T {0.17 pF, GBW near 1.2 MHz} 640 -370 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 100 50 0 0 {name=CW1 gnd=vss value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 100 40 0 0 {name=l62 lab=tail}
 C {devices/parax_cap.sym} 220 50 0 0 {name=CW2 gnd=vss value=3f m=1 lvs_ignore=open}
