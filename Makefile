@@ -242,6 +242,7 @@ test:
 
 check: netlists rtl layout test
 	signoff run signoff/pleolum_core.toml
+	signoff run signoff/pleolum_bias.toml
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------- block benches

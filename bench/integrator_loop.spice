@@ -21,7 +21,7 @@ XCF2    cft vf sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 XCF3    cft vf sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 XCF4    cft vf sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mf=1 m=1
 Xrst    sum vf rst 0 pleolum_reset
-XRS     sum cft 0 sky130_fd_pr__res_high_po w=0.35 l=862
+XRS     sum cft 0 sky130_fd_pr__res_high_po w=0.35 l=1146
 XRIN    ipd sum 0 sky130_fd_pr__res_high_po w=0.35 l=129
 Xcomp   vdda 0 pd_a vbn vf vhi trip gb pleolum_comp
 

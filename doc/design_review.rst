@@ -330,3 +330,114 @@ reset release, and phase margins of at least 60 deg at every crossing run.
      - m and mult are left off the core's resistor instances.
      - the core's netlist
      - yes
+
+5 Review of the first release
+-----------------------------
+
+The first release was reviewed by running its CI in a fresh clone with an
+empty HOME, by re-running the 10 nA conversion at typical with its
+waveforms saved, by converting cases outside the benches on the extracted
+core at typical, slow and fast, and by splitting the VDDA current by block
+in a copy of the conversion deck. The table gives the findings and the run
+that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - D23
+     - VHI has no decoupling. The rst edge kicks it by about -4 mV, and
+       in the last 25 us before a trip at 10 nA it rises by about 0.8 mV,
+       which the conversion bench reads as a dV drift of 0.36 %. The rise
+       is the comparator's input capacitance drawing a displacement
+       current through R_DV. It is proportional to the ramp's slope, so
+       it acts as a constant delay of about R_DV * C_in.
+     - none
+     - No change to the circuit, because R_S * Cf and the model's
+       measured comparator delay already take up a constant delay, and a
+       capacitor slow enough to filter the rise would fail the wake row.
+       On the drawn bias at typical (10 nA conversion deck with VHI read
+       at points) VHI holds 891.25 to 891.29 mV from 5 to 60 us after
+       reset release and reads 892.23 mV 2 us before the trip, a rise of
+       0.95 mV, or 0.19 us at the ramp's 5 mV/us.
+     - conversion prints dv_drift_pct and vhi_drift_mv
+     - yes
+   * - D24
+     - Active current is 0.936 uA at typical (6 % margin) and 1.196 uA at
+       fast. Every branch scales with I_B, which rises 1.28 to 1.31 times
+       from typical to fast, so a figure of 0.8 uA at typical would still
+       exceed 1.0 uA at fast. `make corners VDD=1.5` fails on 1.076 uA at
+       ff, 70 C, 1.5 V.
+     - degrades margin, exceeds 1 uA at fast
+     - ACTIVE_FIX
+     - conversion prints i_vdda_ua, i_warmup_ua and i_convert_ua at every
+       corner; row active_current_corners
+     - yes
+   * - D25
+     - Once pleolum_bias is listed with its layout, the planted rdv_short
+       (a patch to the bias schematic alone) reaches only the LVS view
+       and no simulation.
+     - makes a check uncatchable
+     - The slip is planted in the schematic and in layout/pleolum_bias.tcl
+       alike (RDV2 drawn with 33 of its 39 segments), so LVS still
+       matches and the extraction, the model and the crossing time move
+       together. conversion_typical reads RDV_FIGURE us under it.
+     - faults check of signoff/pleolum.toml
+     - yes
+
+6 Review of the plan for the second release
+-------------------------------------------
+
+The plan for drawing the rest of the macro and adding the dark-reference
+channel was reviewed against the specification and the built first
+release. Its findings D23 and D24 are in Section 5. The others belong to
+steps after the bias block and are kept here with the tests that will
+cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - D26
+     - A dark reference cannot trip. Cf * dV is about 1 pC, so with a
+       4,095 us count any current under 0.244 nA reads 4095, and the bench
+       photodiode's 50 pA would need 20 ms. A background row built on a
+       dark reference has no crossing time.
+     - blocks the background row
+     - A low-light range that advances the count once every 16 clock
+       periods (full scale 65.5 ms, floor 15 pA). CI rows use conversions
+       that trip within 250 us, and low-light readings are sweep records.
+     - channel_match and background rows, the logic bench, a low-light
+       sweep record
+     - no, comes with the dark-reference channel
+   * - D27
+     - The whole macro's LVS view as first drafted cannot match: the top
+       level holds ideal wire loads and the XSPICE controller, the flow
+       adds port buffers of its own, and its netlist has no supply pins.
+     - blocks the top cell's LVS
+     - The view is built from the leaves' LVS netlists and the flow's
+       netlist with supply pins, holding exactly the hardened block's
+       buffers.
+     - lvs of the top cell's configuration
+     - no, comes with the drawn macro
+   * - D28
+     - The whole-macro bench adds about 2,600 standard-cell transistors,
+       so one conversion takes roughly 7 to 13 minutes a corner.
+     - CI time
+     - The bench ends at DONE and saves only what it measures, its time is
+       measured at slow first, and CI runs the configurations side by
+       side.
+     - CI time in a fresh clone
+     - no, comes with the drawn macro

@@ -654,8 +654,8 @@ rect metal3 [expr {$vout_x - 0.2}] [expr {$vout_strap_y - 0.3}] [expr {$cf_x1 - 
     [expr {$vout_strap_y + 0.3}]
 
 # ----------------------------------------------------------------- Miller network
-# CC under the right column with its bottom plate in the sheet, RZ (300 um
-# in eleven segments) under the left column from o1 (bottom) to cz
+# CC under the right column with its bottom plate in the sheet, RZ (650 um
+# in thirteen segments) under the left column from o1 (bottom) to cz
 
 set cc_x [expr {$cf_x2 + 0.9}]
 set cc_y [expr {$cf_y2 - 8.03 - 1.5 - 4.7}]
@@ -664,7 +664,7 @@ set miller_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
 place_cell CC $miller_cap $cc_x $cc_y
 rect metal3 [expr {$cc_x - 3.0}] [expr {$cc_y + 4.0}] [expr {$cc_x + 3.0}] [expr {$cf_y2 - 7.5}]
 
-resistor RZ 27.25 11 [expr {$cf_x1 + 1.0}] [expr {$cc_y + 4.7 - 15.8}]
+resistor RZ 50.0 13 [expr {$cf_x1 + 0.17}] [expr {$cc_y + 4.7 - 27.175}]
 lassign [dict get $resistors RZ] rz_x1 rz_y1 rz_x2 rz_y2
 via1 $rz_x1 $rz_y1
 via2 $rz_x1 $rz_y1

@@ -9,10 +9,8 @@
 Xbias vdda vss pd_a vbp vbn vlo vhi pleolum_bias
 Xcore vdda vss pd_a vbp vbn vlo vhi rst ipd vout trip pleolum_core
 
-* estimated wire loads on the bias lines
-Cvbp_wire vbp vss 20f
-Cvbn_wire vbn vss 20f
-Cvlo_wire vlo vss 20f
-Cvhi_wire vhi vss 10f
+* Both cells are simulated as their extractions, which carry the wiring of
+* the bias lines on either side. The straps between the two cells are drawn
+* with the whole macro.
 
 .ends pleolum_afe

@@ -256,14 +256,14 @@ C {devices/lab_pin.sym} 320 -70 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l56 lab=vss}
 T {first-stage clamp in sleep} 400 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -500 0 0 {name=RZ
-L=300
+L=650
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 -530 0 0 {name=l57 lab=o1}
 C {devices/lab_pin.sym} 600 -470 0 0 {name=l58 lab=cz}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l59 lab=vss}
-T {280 kOhm, cancels RHP zero} 640 -520 0 0 0.2 0.2 {}
+T {600 kOhm, LHP zero offsets the 10 pF load in reset} 640 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -350 0 0 {name=CC model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -380 0 0 {name=l60 lab=cz}
 C {devices/lab_pin.sym} 600 -320 0 0 {name=l61 lab=out}
