@@ -136,6 +136,7 @@ layout:
 
 pex: layout netlists
 	signoff extract signoff/pleolum_core.toml pleolum_core
+	signoff extract signoff/pleolum_bias.toml pleolum_bias
 	signoff sim signoff/pleolum_core.toml core --corner typical --out build/signoff/pex
 
 # ----------------------------------------------------------------- model

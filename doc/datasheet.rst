@@ -180,15 +180,21 @@ low. The Run column names the run that made each figure.
    * - S
      - `signoff run signoff/pleolum.toml` through `.ci/run` in a fresh clone of
        this release
-   * - W
-     - `make sweep` of this release, whose records are in doc/results
+   * - M
+     - `make mc VDD=1.5 CORNER=ss TEMP=0` on this release (doc/notes.rst,
+       Section 3.1)
    * - K
-     - `make corners VDD=1.5` on the drawn core of this release (doc/notes.rst,
-       Section 2)
+     - `make corners VDD=1.5` on this release (doc/notes.rst, Section 2)
+   * - W
+     - `make sweep` of the first release, whose records are in doc/results.
+       That design had the bias as a schematic, 28 % more current in every
+       bias unit and a shorter R_S. The sweep was not re-run on this
+       release.
 
-The Source column says what was simulated. "Extracted core" is the drawn
-core's capacitance extraction with the bias block as a transistor
-schematic, the kit's extracted buffers and the controller's RTL.
+The Source column says what was simulated. "Extracted core and bias" is the
+capacitance extraction of both drawn blocks with the kit's extracted
+buffers and the controller's RTL. "Extracted core" in a row of run W is the
+first release's drawn core with its bias block as a transistor schematic.
 
 .. list-table::
    :header-rows: 1
@@ -205,19 +211,19 @@ schematic, the kit's extracted buffers and the controller's RTL.
    * - crossing time t_cross
      - 10 nA, typical
      - 
-     - 99.91
+     - 100.03
      - 
      - us
      - S
-     - extracted core
+     - extracted core and bias
    * - crossing time t_cross
      - 10 nA, slow, typical, fast
-     - 99.91
+     - 100.03
      - 
-     - 101.78
+     - 102.25
      - us
      - S
-     - extracted core
+     - extracted core and bias
    * - crossing time t_cross
      - 10 nA, tt, 0 to 70 C, 1.5 and 1.95 V
      - 90.96
@@ -228,12 +234,12 @@ schematic, the kit's extracted buffers and the controller's RTL.
      - extracted core
    * - CODE
      - 10 nA, 1 MHz, slow, typical, fast
-     - 99
-     - 99
-     - 101
+     - 100
+     - 100
+     - 102
      - 
      - S
-     - extracted core
+     - extracted core and bias
    * - CODE
      - 10 nA, 1 MHz, ss, tt, ff at 0 and 70 C, 1.5 V
      - 80
@@ -241,31 +247,31 @@ schematic, the kit's extracted buffers and the controller's RTL.
      - 128
      - 
      - K
-     - extracted core
+     - extracted core and bias
    * - dV = VHI - VLO
      - typical
      - 
-     - 485.8
+     - 486.0
      - 
      - mV
      - S
-     - schematic bias
+     - extracted bias
    * - VLO
      - slow, typical, fast
-     - 349.5
-     - 403.0
-     - 442.5
+     - 349.1
+     - 402.7
+     - 442.4
      - mV
      - S
-     - schematic bias
+     - extracted bias
    * - 1/t linearity, worst point
      - 2 to 20 nA, slow, typical, fast
      - 
-     - 0.15
-     - 0.31
+     - 0.20
+     - 0.41
      - %
      - S
-     - extracted core
+     - extracted core and bias
    * - 1/t linearity, worst point
      - 2 to 20 nA, 15 log-spaced points, slow, typical, fast
      - 
@@ -285,8 +291,8 @@ schematic, the kit's extracted buffers and the controller's RTL.
    * - 1/CODE linearity, worst point
      - 1 to 20 nA, 1 MHz, slow, typical, fast
      - 
-     - 0.46
-     - 1.97
+     - 0.60
+     - 0.79
      - %
      - S
      - model
@@ -294,22 +300,22 @@ schematic, the kit's extracted buffers and the controller's RTL.
      - 5 nA, slow, 30 samples
      - 
      - 
-     - 0.01186
+     - 0.01569
      - 
      - S
-     - extracted core
+     - extracted core and bias
    * - sigma / mean of t_cross
      - 5 nA, slow, 300 samples
      - 
      - 
-     - 0.01253
+     - 0.01271
      - 
-     - W
-     - extracted core
+     - M
+     - extracted core and bias
    * - rms jitter of t_cross
      - 10 nA, typical, estimate from .noise
      - 
-     - 0.161
+     - 0.170
      - 
      - %
      - S
@@ -317,27 +323,27 @@ schematic, the kit's extracted buffers and the controller's RTL.
    * - VDDA current, PD release to DONE
      - 10 nA, typical
      - 
-     - 0.936
+     - 0.735
      - 
      - uA
      - S
-     - extracted core
+     - extracted core and bias
    * - VDDA current, PD release to DONE
      - 10 nA, slow, fast
-     - 0.718
+     - 0.566
      - 
-     - 1.196
+     - 0.948
      - uA
      - S
-     - extracted core
+     - extracted core and bias
    * - VDDA current, powered down
      - fast
      - 
-     - 0.45
+     - 0.38
      - 
      - nA
      - S
-     - extracted core
+     - extracted core and bias
    * - reset release after PD falls
      - 10 us and 1 ms supply ramps, every corner
      - 34.17
@@ -345,42 +351,44 @@ schematic, the kit's extracted buffers and the controller's RTL.
      - 34.81
      - us
      - S
-     - extracted core
+     - extracted core and bias
    * - bias error at reset release
      - 10 us and 1 ms ramps, every corner
      - 
      - 
-     - 0.52
+     - 0.55
      - %
      - S
-     - extracted core
+     - extracted core and bias
    * - loop phase margin, integrating
      - slow, typical, fast
-     - 68.8
+     - 62.6
      - 
-     - 84.4
+     - 79.5
      - deg
      - S
      - schematic leaves
    * - loop phase margin, in reset
      - slow, typical, fast
-     - 63.7
+     - 62.9
      - 
-     - 75.0
+     - 81.7
      - deg
      - S
      - schematic leaves
    * - model crossing time against transistors
      - 10 nA, slow, typical, fast
      - 
-     - 0.12
-     - 0.41
+     - 0.06
+     - 0.60
      - %
      - S
-     - model, extracted core
+     - model, extracted core and bias
 
-The fast corner draws more than 1 uA while converting. The specification
-sets the active current at typical, where it is met.
+The VDDA current is also held under 1 uA at every corner by a row of the
+project's own. At typical the warm-up (PD release to reset release) draws
+1.051 uA for 34.5 us and the conversion 0.629 uA. The warm-up is larger
+because the bias overshoots after its start-up.
 
 
 5 Transfer function
@@ -604,99 +612,99 @@ its error against the extracted front end at each corner.
      - 1.7784
    * - R_S
      - kOhm
-     - 881.7
-     - 958.8
-     - 796.3
+     - 1164.3
+     - 1266.0
+     - 1051.5
    * - amplifier DC gain
      - dB
-     - 82.5
-     - 84.8
-     - 57.0
+     - 81.9
+     - 84.0
+     - 56.9
    * - amplifier unity-gain frequency
      - MHz
-     - 1.736
-     - 1.295
-     - 1.195
+     - 1.259
+     - 0.926
+     - 0.900
    * - dV at the trip
      - mV
-     - 488.0
-     - 441.4
-     - 561.9
+     - 488.6
+     - 441.9
+     - 562.6
    * - fixed overdrive V_od
      - mV
-     - 8.35
-     - 7.25
-     - 10.37
+     - 8.74
+     - 7.69
+     - 10.34
    * - start error V_start
      - mV
-     - 1.47
-     - 0.99
-     - 5.70
+     - 1.45
+     - 0.63
+     - 5.58
    * - summing-node leakage
      - pA
-     - 0.40
-     - 0.43
-     - 0.44
+     - 0.26
+     - 0.26
+     - 0.32
    * - Cf dV / I at 2 pF
      - us
-     - 97.12
-     - 87.84
-     - 111.83
+     - 97.23
+     - 87.94
+     - 111.96
    * - capacitor error
      - us
      - +0.96
-     - +12.15
-     - -12.39
+     - +12.16
+     - -12.40
    * - finite gain
      - us
-     - +0.04
+     - +0.05
      - +0.03
-     - +0.93
+     - +0.94
    * - comparator overdrive
      - us
-     - +1.68
-     - +1.64
+     - +1.76
+     - +1.74
      - +1.85
    * - start error
      - us
-     - -0.30
-     - -0.22
-     - -1.02
+     - -0.29
+     - -0.14
+     - -1.00
    * - leakage
      - us
-     - -0.004
-     - -0.004
-     - -0.004
+     - -0.003
+     - -0.003
+     - -0.003
    * - advance at release, R_S and R_on
      - us
-     - -1.80
-     - -2.22
-     - -1.42
+     - -2.37
+     - -2.92
+     - -1.87
    * - loop lag
      - us
-     - +0.55
-     - +0.67
-     - +0.88
+     - +0.75
+     - +0.93
+     - +1.17
    * - comparator delay t_d
      - us
-     - +1.71
-     - +1.89
-     - +1.29
+     - +1.96
+     - +2.22
+     - +1.51
    * - model crossing time
      - us
-     - 99.95
-     - 101.77
-     - 101.95
+     - 100.05
+     - 101.97
+     - 102.16
    * - extracted transistors
      - us
-     - 99.83
-     - 101.64
-     - 101.53
+     - 99.98
+     - 101.84
+     - 101.55
    * - model error
      - %
-     - +0.12
+     - +0.06
      - +0.13
-     - +0.41
+     - +0.60
 
 The jitter estimate weights the .noise spectrum of VOUT against VHI, with
 VOUT held at VHI, by the comparator's single-pole response (time constant
@@ -711,8 +719,14 @@ transistors are silent in a transient, so the figure is an estimate from
 The drawn core holds R_IN, the amplifier, Cf, R_S, the reset switch and the
 comparator, drawn by one Magic script (layout/pleolum_core.tcl) with
 common-centroid input pairs, dummies, Cf as a 2 x 2 array of MIM units and
-a guard ring. The bias generator is a transistor schematic, and the
-controller is hardened separately through the kit's OpenROAD flow. The
+a guard ring. The bias block is drawn by a second script
+(layout/pleolum_bias.tcl). R_B, RDV1 and RDV2 are 10, 21 and 39 segments of
+one 98.7 um res_high_po unit, interleaved in one array with a dummy at each
+end, so that dV follows their ratio. M1 sits at the centre of its 16 M2
+units in a common-centroid array with corner dummies, the four-high PMOS
+stacks that copy I_B are interdigitated, and the start-up and the
+power-down header sit apart from the matched arrays inside the guard ring.
+The controller is hardened separately through the kit's OpenROAD flow. The
 table below gives the physical figures.
 
 .. list-table::
@@ -731,6 +745,21 @@ table below gives the physical figures.
    * - core DRC (Magic, KLayout)
      - 0 errors
      - signoff run signoff/pleolum_core.toml
+   * - bias area
+     - 26437 um2 (220.7 x 119.4 um)
+     - signoff run signoff/pleolum_bias.toml
+   * - bias devices (LVS)
+     - 60, matched (55 transistors, 5 resistors)
+     - signoff run signoff/pleolum_bias.toml
+   * - bias devices drawn
+     - 61 transistors (6 dummies), 200 resistor segments (2 dummies)
+     - make layout
+   * - bias wiring capacitance
+     - 1131 fF
+     - signoff run signoff/pleolum_bias.toml
+   * - bias DRC (Magic, KLayout)
+     - 0 errors
+     - signoff run signoff/pleolum_bias.toml
    * - controller cells (sky130_fd_sc_hd)
      - 286 (without taps and fill)
      - make flow, in run S
@@ -751,4 +780,9 @@ table below gives the physical figures.
    :width: 60 %
 
    The drawn core (generated by layout/render_png.py).
+
+.. figure:: pleolum_bias_layout.png
+   :width: 90 %
+
+   The drawn bias block (generated by layout/render_png.py).
 

@@ -375,7 +375,13 @@ that covers each.
        exceed 1.0 uA at fast. `make corners VDD=1.5` fails on 1.076 uA at
        ff, 70 C, 1.5 V.
      - degrades margin, exceeds 1 uA at fast
-     - ACTIVE_FIX
+     - The current of every vbp and vbn unit is cut by 28 % (MC1 W from
+       9.3 to 6.7 um), and the start-up's pull on VBP is halved (RV from
+       1200 to 2400 um). R_S grows from 862 to 1146 um to keep cancelling
+       the slower comparator's delay, and RZ from 300 to 650 um to keep
+       60 deg of reset margin at slow. On the drawn blocks the mean is
+       0.735, 0.566 and 0.948 uA at typical, slow and fast, and 0.858 uA
+       at ff, 70 C, 1.5 V (`make corners VDD=1.5`).
      - conversion prints i_vdda_ua, i_warmup_ua and i_convert_ua at every
        corner; row active_current_corners
      - yes
@@ -387,7 +393,7 @@ that covers each.
      - The slip is planted in the schematic and in layout/pleolum_bias.tcl
        alike (RDV2 drawn with 33 of its 39 segments), so LVS still
        matches and the extraction, the model and the crossing time move
-       together. conversion_typical reads RDV_FIGURE us under it.
+       together. conversion_typical reads 90.19 us under it.
      - faults check of signoff/pleolum.toml
      - yes
 

@@ -98,6 +98,28 @@ the way.
        start-up's landing by up to 1 %.
      - Both loads sit inside the multiplier's loop.
      - Rejected. VHI and VLO carry only their wiring.
+   * - Active current was 0.936 uA at typical (6 % under the limit) and
+       1.196 uA at fast. By block the OTA drew 536 nA, the bias 253 nA and
+       the comparator 147 nA, and the warm-up averaged 1.28 uA.
+     - Every branch follows I_B, which rises 1.28 to 1.31 times from
+       typical to fast. In the warm-up the start-up pulls VBP to about
+       four unit currents for each OTA unit (RV), and the I_B overshoot
+       after it holds VBP 60 to 110 mV low for some 15 us.
+     - MC1 from W=9.3 to 6.7 um cuts every vbp and vbn unit by 28 % (19.9
+       to 14.2 nA at typical), and RV from 1200 to 2400 um halves the
+       start-up's pull. Section 3.6 gives the attempts.
+   * - On the drawn bias the warm-up averages 1.048 uA at typical against
+       0.946 uA on its schematic, with the same sizes.
+     - Not isolated. The extraction puts 239 fF on VLO and about 150 fF
+       each on n2 and nr, which slows the loop that settles I_B after the
+       start-up lets go.
+     - None. The active current is 0.734 uA at typical on the drawn bias.
+   * - Once the bias was listed with its layout, the planted rdv_short (a
+       patch to the schematic) reached no simulation.
+     - Every simulation takes the extraction of a listed layout.
+     - The slip is planted in the layout script and the schematic alike
+       (RDV2 drawn with 33 of its 39 segments), so LVS still matches and
+       conversion_typical reads 90.19 us under it.
 
 1.2 Integrator amplifier
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -126,6 +148,21 @@ the way.
    * - A deck parameter named ln broke the stability bench.
      - ln is ngspice's natural logarithm.
      - Renamed.
+   * - After the unit current cut the phase margin in reset fell to
+       58.0 deg at slow (63.9 deg before).
+     - In reset the output drives the 10 pF photodiode through R_IN, and
+       the phase dip of that load deepens as the output stage's
+       transconductance falls with its current (240 to 170 nA).
+     - RZ from 300 to 650 um moves the left-half-plane zero down onto the
+       dip. Reset margin at slow is 62.9 deg with GBW and currents
+       unchanged. A larger Miller capacitor and moving three tail units to
+       the output stage both lowered the margin (Section 3.7).
+   * - The stability bench kept R_S at 862 um after the core's R_S moved
+       to 1146 um.
+     - bench/integrator_loop.spice holds its own copy of the feedback
+       network, because the extraction has no place to break the loop.
+     - The copy follows the core. The integrating margin at slow reads
+       2.3 deg lower with the longer R_S.
 
 1.3 Comparator
 ^^^^^^^^^^^^^^
@@ -315,6 +352,12 @@ the way.
      - abspath was applied to the shell's loop variable before the shell
        expanded it.
      - abspath is applied to the list.
+   * - Linearity on the extraction rose to 0.82, 1.41 and 1.20 % at
+       typical, slow and fast after the unit current cut.
+     - The comparator and the loop are slower on less current, and R_S *
+       Cf no longer cancelled their constant delay.
+     - R_S from 862 to 1146 um (25 segments of 45.84 um), which advances
+       every crossing by a further 0.45 to 0.70 us.
 
 1.7 Model and jitter estimate
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -511,9 +554,10 @@ but above the 0.2 % aim. In the review of the delay compensation the
 linearity bench ran at ss, 1.5 V, 0 C with passives low (1.56 %) and at
 ff, 1.5 and 1.95 V, 70 C with passives high (0.20 and 0.06 %).
 
-The whole macro, with the extracted core, was also run at 1.5 V on both
-supplies, at the three process corners with their passives and at 0 and
-70 C (`make corners VDD=1.5`). The table gives the result of that run.
+The whole macro, with the extracted core and bias, was also run at 1.5 V
+on both supplies, at the three process corners with their passives and at
+0 and 70 C (`make corners VDD=1.5` on this release). The table gives the
+result of that run.
 
 .. list-table::
    :header-rows: 1
@@ -525,42 +569,45 @@ supplies, at the three process corners with their passives and at 0 and
      - VDDA current (uA)
      - VOUT - VLO (mV)
    * - ss, passives high, 0 C
-     - 101.78
-     - 101
-     - 0.718
+     - 102.25
+     - 102
+     - 0.566
      - 0.29
    * - ss, passives high, 70 C
-     - 128.35
+     - 128.96
      - 128
-     - 0.855
-     - 0.28
+     - 0.676
+     - 0.27
    * - tt, 0 C
-     - 90.98
-     - 90
-     - 0.795
-     - 0.32
+     - 91.29
+     - 91
+     - 0.628
+     - 0.34
    * - tt, 70 C
-     - 114.42
+     - 114.85
      - 114
-     - 0.947
-     - 0.63
+     - 0.753
+     - 0.62
    * - ff, passives low, 0 C
-     - 80.68
+     - 80.94
      - 80
-     - 0.903
-     - 0.41
+     - 0.717
+     - 0.43
    * - ff, passives low, 70 C
-     - 101.57
+     - 101.96
      - 101
-     - 1.076
-     - 3.84
+     - 0.858
+     - 3.65
 
 The code stays inside 75 to 135 from cap high at 70 C to cap low at 0 C, as
 the PTAT law and the cap corners predict, with 5 codes of margin at the
-low end. The command exits with an error because signoff also reports the
-rows that apply at typical alone (the 95 to 105 us window and the active
-current) at every point of the sweep. The fast, hot point draws 1.08 uA,
-and VOUT - VLO reaches 3.8 mV there (Section 4).
+low end. The VDDA current stays under 1 uA at every point (0.858 uA at the
+fast, hot point, which drew 1.076 uA before the unit current cut). The
+command still ends in make's Error 1, because signoff sim judges every row
+of the conversion bench at every point of the sweep, and the 95 to 105 us
+window of conversion_typical, set at 1.8 V and 27 C, cannot hold at 0 and
+70 C, where the PTAT law puts the crossing time at 91 and 115 us. VOUT -
+VLO reaches 3.65 mV at the fast, hot point (Section 4).
 3 Attempts at limits
 --------------------
 
@@ -648,6 +695,20 @@ mismatch runs of the bias block alone (mc_mm_switch=1).
      - 0.011863 over the row's 30 samples (signoff run of
        signoff/pleolum.toml through .ci/run in a fresh clone) and 0.012528
        over 300 samples (make mc VDD=1.5 CORNER=ss TEMP=0).
+   * - 12
+     - The drawn core and the drawn bias (both extracted), with the unit
+       current cut by 28 % (Section 3.6), R_S of 1146 um and RZ of 650 um.
+     - 0.015688 over the row's 30 samples (signoff run of
+       signoff/pleolum.toml on this release) and 0.012705 over 300 samples
+       (make mc VDD=1.5 CORNER=ss TEMP=0, dV sigma 0.96 % of its mean in
+       those samples). The bias alone gives sigma(dV)/dV 0.870 % over 300
+       samples on its schematic (the same as attempt 10, because the bias
+       core is unchanged) and 0.836 % on its extraction (the same deck and
+       seeds in a copy, build/extracted/pleolum_bias.spice). The 300-sample
+       figure misses the design's aim of 0.0127 by 0.04 % of its value, far
+       inside the 4 % standard error of a sigma from 300 samples. The
+       30-sample draw of the row landed high on the re-drawn netlist
+       (D20), with 6 % margin to the limit.
 
 Attempts 8 and 9 together bring the row to 0.013674 on its 30 samples at
 slow (signoff sim, mismatch bench). With the comparator of attempt 3 and the
@@ -819,6 +880,90 @@ transistors.
        bench at each corner).
      - +0.116, +0.125 and +0.405 % at typical, slow and fast. Met.
 
+3.6 Active current
+^^^^^^^^^^^^^^^^^^
+
+The design aims at a mean VDDA current from PD release to DONE of at most
+0.75 uA at typical and 1.0 uA at every corner, so that the fast, hot die
+keeps under the limit too. The attempts below are in order. Plain runs are
+copies of the conversion deck at typical on the schematic bias; the others
+are signoff sim of the conversion bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - MC1 W=6.5 um (unit current 27 % lower), plain run.
+     - 0.736 uA, comparator delay 3.64 us, crossing 100.52 us.
+   * - 2
+     - MC1 W=6.2 um, plain run.
+     - 0.715 uA. The warm-up still averages 1.06 uA.
+   * - 3
+     - MSN W=5 to 10 um, so that the start-up lets go sooner.
+     - st falls about 0.2 us sooner, with no gain in current. Not taken.
+   * - 4
+     - RV 1800 and 2400 um with MC1 W=6.2 um, plain runs.
+     - 0.691 and 0.677 uA. A wider MR on top gave 0.675 uA. Not taken.
+   * - 5
+     - MC1 W=7.0 um with RV 2400 um.
+     - 0.734, 0.938 and 0.567 uA at typical, fast and slow.
+   * - 6
+     - MC1 W=6.7 um with RV 2400 um (schematic bias).
+     - 0.713, 0.910 and 0.550 uA. Linearity rose to 0.82, 1.41 and
+       1.20 %, and the reset margin at slow fell to 58.0 deg.
+   * - 7
+     - R_S 862 to 1146 um.
+     - Linearity 0.14, 0.12 and 0.18 %, mismatch 0.01055 (30 samples).
+   * - 8
+     - The same sizes on the drawn bias.
+     - 0.734, 0.565 and 0.947 uA at typical, slow and fast. Met, with the
+       warm-up at 1.048 uA and the conversion at 0.629 uA at typical.
+
+The warm-up is now the larger share of what is left. At typical it still
+averages about 1.05 uA for 34.5 us against 0.63 uA while converting,
+because of the I_B overshoot after the start-up. A start-up retuned for a
+smaller overshoot would be worth about 0.08 uA of the mean, at some risk
+to the wake row at slow.
+
+3.7 Phase margin in reset
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The design aims at 60 deg or more in both states at every corner, against
+the 55 deg of the rows. The runs below are the stability bench at slow,
+on copies of the deck with R_S still at 862 um, after the unit current
+cut (integrating / reset margin, GBW).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - None (RZ 300 um, CC 9 x 9 um).
+     - 64.8 / 57.8 deg, 0.821 MHz.
+   * - 2
+     - CC 11 x 11 um and 13 x 13 um.
+     - 66.2 / 56.8 deg and 68.1 / 55.4 deg. Lowering the GBW pulls the
+       reset crossover down onto the dip of the 10 pF load.
+   * - 3
+     - Three tail units moved to the output stage (MT 8, M6 15).
+     - 65.9 / 57.0 deg, 0.593 MHz. With eight tail units the boost sensor
+       MD could never trip, so this also disables the precharge boost and
+       the over-range flag. Not taken.
+   * - 4
+     - RZ 420, 540, 600, 650 and 700 um.
+     - Reset 59.6, 61.4, 62.3, 63.0 and 63.7 deg, GBW unchanged.
+   * - 5
+     - RZ 650 um, with the bench's R_S at 1146 um (signoff sim).
+     - 66.0 / 65.8, 62.6 / 62.9 and 79.5 / 81.7 deg at typical, slow and
+       fast. Met.
+
 4 Open findings
 ---------------
 
@@ -872,6 +1017,11 @@ the next one. No row misses because of them.
        10 pF, which points to an unfinished precharge; not tested
        separately.
      - The datasheet limits the photodiode to 33.6 pF.
-   * - Active current at typical is 0.936 uA, 64 nA below the limit.
-     - The faster start-up raises the warm-up mean from 1.15 to 1.28 uA.
-     - Met.
+   * - The linearity bench's figure moves by about 0.2 % between designs
+       that cross within a few nanoseconds of each other.
+     - Its transient takes steps of up to 200 ns, and a few crossing times
+       jump by 0.12 to 0.14 us with the step. In copies of the deck with
+       40 ns steps the fast corner reads about 0.37 % with RZ at either
+       300 or 650 um, and typical 0.07 %.
+     - The row is met with wide margin. A finer step near the trip would
+       cost two to three times the run time.
