@@ -464,10 +464,11 @@ the way.
 ------------------
 
 Each block's shortest bench was run once outside CI at the crossings that
-the specification's ranges allow, with `make crossings` (make block with
-the leaf netlists of this release). The comparator and OTA benches are fed
-from a bench bias, so their figures do not move with the passives. The
-first table gives the comparator and the amplifier.
+the specification's ranges allow, with `make crossings` on this release
+(make block with the leaf netlists). The comparator and OTA benches are fed
+from a bench bias at the typical unit current (14.2 nA), so their figures
+do not move with the passives. The first table gives the comparator and
+the amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -478,33 +479,34 @@ first table gives the comparator and the amplifier.
      - Over-range force level of gb below VDDA
      - OTA precharge, VOUT - VLO at rst fall, tail and pair V_SD
    * - ss, 1.5 V, 0 C, passives high
-     - 1.00, 1.08, 1.07 us, 7.6 mV, 0.27 and 0.18 V
-     - set 1.01 V, release 0.98 V
-     - 5.9 us, 0.27 mV, 0.56 and 0.34 V
+     - 1.16, 1.24, 1.27 us, 8.0 mV, 0.29 and 0.19 V
+     - set 0.99 V, release 0.95 V
+     - 6.5 us, 0.28 mV, 0.57 and 0.34 V
    * - ss, 1.5 V, 0 C, passives low
      - as above
      - as above
-     - 4.7 us, 0.27 mV, 0.56 and 0.34 V
+     - 6.3 us, 0.28 mV, 0.57 and 0.34 V
    * - ff, 1.5 V, 70 C, passives low
-     - 1.09, 1.20, 1.27 us, 8.4 mV, 0.49 and 0.26 V
-     - set 0.84 V, release 0.81 V
-     - 7.3 us, 0.92 mV, 0.86 and 0.13 V
+     - 1.26, 1.38, 1.47 us, 8.7 mV, 0.52 and 0.28 V
+     - set 0.82 V, release 0.78 V
+     - 6.3 us, 0.87 mV, 0.88 and 0.13 V
    * - ff, 1.5 V, 70 C, passives high
      - as above
      - as above
-     - 9.4 us, 0.92 mV, 0.86 and 0.13 V
+     - 6.4 us, 0.87 mV, 0.88 and 0.13 V
    * - tt, 1.8 V, 70 C, passives high
-     - 1.08, 1.19, 1.27 us, 8.3 mV, 0.70 and 0.25 V
-     - set 0.86 V, release 0.82 V
-     - 10.1 us, 0.33 mV, 1.08 and 0.20 V
+     - 1.25, 1.37, 1.47 us, 8.6 mV, 0.73 and 0.26 V
+     - set 0.84 V, release 0.79 V
+     - 6.3 us, 0.32 mV, 1.10 and 0.19 V
    * - tt, 1.8 V, 0 C, passives low
-     - 1.02, 1.12, 1.18 us, 7.4 mV, 0.65 and 0.20 V
-     - set 0.99 V, release 0.95 V
-     - 4.3 us, 0.27 mV, 0.94 and 0.28 V
+     - 1.18, 1.29, 1.37 us, 7.7 mV, 0.67 and 0.21 V
+     - set 0.97 V, release 0.92 V
+     - 6.2 us, 0.27 mV, 0.95 and 0.28 V
 
 The reset switch measured 9.1 to 19.3 kOhm over the crossings with its
 source at 0.40 V (R_on * Cf at most 0.04 us). The next table gives the bias
-block's release bench, with errors read 32 us after release.
+block's release bench on its schematic, with errors read 32 us after
+release.
 
 .. list-table::
    :header-rows: 1
@@ -516,43 +518,49 @@ block's release bench, with errors read 32 us after release.
      - Unit line error p, n
      - Sleep current
    * - ss, 1.5 V, 0 C, passives high
-     - 441.4 mV, 442.5 mV
-     - 0.017 %, 0.014 mV
-     - 1.4, 1.6 %
+     - 441.7 mV, 442.5 mV
+     - 0.019 %, 0.008 mV
+     - 1.5, 1.8 %
      - 0.021 nA
    * - ss, 1.5 V, 0 C, passives low
-     - 444.0 mV, 453.1 mV
-     - 0.134 %, 0.083 mV
-     - 0.8, 0.9 %
+     - 444.3 mV, 453.1 mV
+     - 0.126 %, 0.078 mV
+     - 1.1, 1.2 %
      - 0.021 nA
    * - ff, 1.5 V, 70 C, passives low
-     - 560.9 mV, 349.4 mV
-     - 0.000 %, 0.000 mV
-     - 0.02, 0.02 %
+     - 561.3 mV, 349.4 mV
+     - 0.001 %, 0.001 mV
+     - 0.08, 0.09 %
      - 0.13 nA
    * - ff, 1.5 V, 70 C, passives high
-     - 557.5 mV, 336.0 mV
-     - 0.204 %, 0.194 mV
-     - 1.1, 1.2 %
+     - 557.8 mV, 336.0 mV
+     - 0.205 %, 0.194 mV
+     - 1.5, 1.7 %
      - 0.13 nA
    * - tt, 1.8 V, 70 C, passives high
-     - 558.1 mV, 352.3 mV
-     - 0.402 %, 0.390 mV
-     - 2.2, 2.4 %
-     - 0.11 nA
+     - 558.5 mV, 352.3 mV
+     - 0.393 %, 0.380 mV
+     - 3.2, 3.5 %
+     - 0.10 nA
    * - tt, 1.8 V, 0 C, passives low
-     - 445.6 mV, 437.3 mV
-     - 0.018 %, 0.013 mV
-     - 0.18, 0.21 %
+     - 445.9 mV, 437.3 mV
+     - 0.016 %, 0.012 mV
+     - 0.38, 0.44 %
      - 0.027 nA
 
 Every block works at every crossing. The OTA's input pair is tightest at
 ff, 1.5 V, 70 C, where it keeps 0.13 V of V_SD (Section 4). The bias is
-slowest where the resistors are high and the temperature is 70 C (0.40 %
-and 0.39 mV 32 us after release at tt, 1.8 V), inside the wake row's 2 %
-but above the 0.2 % aim. In the review of the delay compensation the
-linearity bench ran at ss, 1.5 V, 0 C with passives low (1.56 %) and at
-ff, 1.5 and 1.95 V, 70 C with passives high (0.20 and 0.06 %).
+slowest where the resistors are high and the temperature is 70 C (0.39 %
+and 0.38 mV 32 us after release at tt, 1.8 V), inside the wake row's 2 %
+but above the 0.2 % aim. Its unit lines settle more slowly there since MC1
+was narrowed (3.2 and 3.5 % 32 us after release, against 2.2 and 2.4 %
+before), which moves only the amplifier's and comparator's speed at the
+reset release, not dV or VLO. With the unit current cut the comparator is
+about 0.15 to 0.2 us slower at every crossing, and the precharge of the
+photodiode ends within 6.2 to 6.5 us everywhere. In the review of the
+delay compensation the linearity bench ran at ss, 1.5 V, 0 C with passives
+low (1.56 %) and at ff, 1.5 and 1.95 V, 70 C with passives high (0.20 and
+0.06 %), on the first release.
 
 The whole macro, with the extracted core and bias, was also run at 1.5 V
 on both supplies, at the three process corners with their passives and at
@@ -979,7 +987,7 @@ the next one. No row misses because of them.
      - Effect now
    * - At fast (ff, 1.95 V, 70 C) the OTA's open-loop gain is 56 dB
        (stability bench), against the plan's 70 dB, and VOUT - VLO at
-       reset release reads 3.8 mV.
+       reset release reads 3.6 mV (conversion bench, this release).
      - VLO, centred at 0.40 V at typical, falls to 0.35 V at fast, so the
        OTA's input pair keeps only about 0.09 V of V_SD above its NMOS
        loads.
@@ -994,9 +1002,10 @@ the next one. No row misses because of them.
    * - The integrated noise at the decision is about 1.06 mV rms at
        typical with R_S over 5 kHz to 100 MHz.
      - Review finding R1.
-     - Weighted by the comparator's response (93 kHz) and the ramp's
-       duration, it is 0.80 mV, and the jitter estimate reads 0.161 %
-       against the stretch row's 0.2 %.
+     - Weighted by the comparator's response and the ramp's duration, it
+       is 0.85 mV on this release (comparator pole 81 kHz after the unit
+       current cut), and the jitter estimate reads 0.170 % against the
+       stretch row's 0.2 % (0.161 % before the cut).
    * - At fast the model's loop lag is about 0.3 us short. The VOUT
        intercept grows 0.497 mV/nA on the transistors over 2.5 to 20 nA
        against 0.308 mV/nA in the model.

@@ -9,9 +9,9 @@
 .param near = 0.02
 
 * ----------------------------------------------------------------- fixtures
-* vbn from a diode-connected unit device
+* vbn from a diode-connected unit device at the typical unit current
 Vdda_b vdda_b 0    {vdd}
-Ibn    vdda_b vbn  20n
+Ibn    vdda_b vbn  14.2n
 XMbn   vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
 * comparator with its own supply and a 20 fF load

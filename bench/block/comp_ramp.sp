@@ -9,10 +9,10 @@
 .param near = 0.02
 
 * ----------------------------------------------------------------- fixtures
-* vbn from a diode-connected unit device
+* vbn from a diode-connected unit device at the typical unit current
 Vdda_b vdda_b 0    {vdd}
 Vddd   vddd   0    {vdd}
-Ibn    vdda_b vbn  20n
+Ibn    vdda_b vbn  14.2n
 XMbn   vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
 * Next stage: the transistors of sky130_fd_sc_hd__buf_1, typed in here
@@ -70,7 +70,7 @@ Vd_sl  vdda_sl 0 {vdd}
 Vn_sl  inn_sl  0 {vhi}
 Vp_sl  inp_sl  0 {vhi+span}
 Vpd_sl pd_sl   0 PWL(0 0 20u 0 20.005u {vdd})
-Ibn_sl vdda_b  vbn_sl 20n
+Ibn_sl vdda_b  vbn_sl 14.2n
 XMb_sl vbn_sl vbn_sl 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 XMc_sl vbn_sl pd_sl 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 Xsl    vdda_sl inp_sl inn_sl pd_sl vbn_sl vddd comp_cell

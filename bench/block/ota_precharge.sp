@@ -8,9 +8,9 @@ Vdd     vdda      0  {vdd}
 Vota    vdda_ota  0  {vdd}
 
 * ---------------------------------------------------------------- bias stand-ins
-* The bench bias runs from t = 0, so the OTA current before pd_a falls is not a
-* sleep figure.
-Ibias   vbp  0  20n
+* The bench bias (the typical unit current) runs from t = 0, so the OTA
+* current before pd_a falls is not a sleep figure.
+Ibias   vbp  0  14.2n
 XMDIODE vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 L=8 W=0.5 nf=1 ad='W*0.29' as='W*0.29'
 + pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
 Vlo     vlo_src  0  0.40
