@@ -89,8 +89,9 @@ buffered by sky130_fd_sc_hd__buf_1 cells on VDDD.
 
 The macro meets the characteristics of Section 4 within the conditions
 below. The photodiode capacitance and the clock range are the limits within
-which a 10 nA conversion still reads within 1 % at typical, measured by
-`make sweep` (doc/results/limits_summary.csv).
+which a 10 nA conversion still reads within 1 % at typical, measured by the
+limit searches of `make sweep` on this release (`make sweep-limits`,
+doc/results/limits_summary.csv).
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +125,7 @@ which a 10 nA conversion still reads within 1 % at typical, measured by
    * - photodiode capacitance
      - 
      - 10
-     - 33.6
+     - 20
      - pF
    * - photodiode dark current
      - 
@@ -134,7 +135,7 @@ which a 10 nA conversion still reads within 1 % at typical, measured by
    * - clock frequency
      - 0.0101
      - 1
-     - 1.54
+     - 1.41
      - MHz
    * - clock edges (bench: 1 kOhm source, 5 ns edges)
      - 
@@ -143,11 +144,15 @@ which a 10 nA conversion still reads within 1 % at typical, measured by
      - ns
 
 The photodiode capacitance was searched upward from 10 pF in whole-macro
-conversions at 10 nA, typical. The reading stays within 1 % at 20, 28.3 and
-33.6 pF (0.64, 0.97 and -0.47 %) and falls 3.5 % short at 36.7 pF. There
-IPD sits 2.55 mV below VLO at reset release, against about 1.1 mV of
-I * R_IN drop at 10 pF, which points to an unfinished precharge; that cause
-was not tested separately. Both limits were measured at typical only.
+conversions at 10 nA, typical. The reading is 0.80 % long at 20 pF and
+0.31 % long at 40 pF, but at 40 pF the precharge of the photodiode has not
+finished at reset release (VOUT sits 23 mV above VLO), and the reading
+falls off a cliff just above it: 35 us at 43.6 pF and no valid code at
+47.6 pF and above. The precharge boost (25 bias units, about 355 nA at
+typical) charges the photodiode to VLO within the 34.5 us warm-up only up
+to about 40 pF. The maximum is therefore set at 20 pF, the largest
+capacitance measured with the precharge finished. Both limits were
+measured at typical only.
 
 The clock was searched down and up from 1 MHz in the same way. A reading
 counts as within 1 % when the crossing time is within 1 % of the 1 MHz
@@ -156,8 +161,8 @@ clock period, the controller's quantization. The crossing time does not
 depend on the clock below 1 MHz, so the lower limit, 10.1 kHz, is where a
 100 us crossing still gives one count, and in practice the clock is chosen
 for resolution: one count is 1 / (t_cross f_clk) of the reading. Above
-1 MHz the crossing time reads 0.90 % long at 1.54 MHz and 1.38 % long at
-1.68 MHz, so 1.54 MHz is the upper limit. The likely cause is the shorter
+1 MHz the crossing time reads 0.52 % long at 1.41 MHz and 1.01 % long at
+1.54 MHz, so 1.41 MHz is the upper limit. The likely cause is the shorter
 warm-up of 32 periods, in which the bias has less time to settle before
 the reset release; that was not tested separately.
 

@@ -1014,18 +1014,28 @@ the next one. No row misses because of them.
        the operating points and a step from 10 to 20 nA mid-ramp agree with
        the AC figure. At typical the two agree within 0.03 us.
      - The model reads 0.41 % late at fast, inside the 2 % of the row.
-   * - A clock faster than 1.54 MHz reads more than 1 % long at 10 nA
-       (1.38 % at 1.68 MHz, 3.2 % at 2 MHz, make sweep).
+   * - A clock faster than 1.41 MHz reads more than 1 % long at 10 nA
+       (1.01 % at 1.54 MHz, 1.90 % at 1.68 MHz, 5.3 % at 2 MHz,
+       make sweep-limits on this release). The first release reached
+       1.54 MHz.
      - Most likely the warm-up of 32 periods, which shortens with the
-       clock, leaves the bias short of its final value at reset release;
-       not tested separately.
-     - The datasheet limits the clock to 1.54 MHz. A warm-up counted in
+       clock, leaves the bias short of its final value at reset release.
+       The unit lines settle more slowly since the unit current cut. Not
+       tested separately.
+     - The datasheet limits the clock to 1.41 MHz. A warm-up counted in
        time rather than periods would lift it.
-   * - A photodiode of 36.7 pF reads 3.5 % short at 10 nA (make sweep).
-     - IPD sits 2.55 mV below VLO at reset release against 1.1 mV at
-       10 pF, which points to an unfinished precharge; not tested
-       separately.
-     - The datasheet limits the photodiode to 33.6 pF.
+   * - A photodiode above about 40 pF gives a wrong code that looks
+       valid: 35 at 43.6 pF and 6 at 47.6 pF for a 10 nA input whose
+       code is 100, and no trip at 56.6 pF and above (make sweep-limits
+       on this release). At 40 pF the reading is still within 1 %, with
+       VOUT 23 mV above VLO at reset release.
+     - The precharge boost (about 355 nA at typical) cannot charge the
+       photodiode to VLO within the 34.5 us warm-up, so the amplifier is
+       still slewing with gb low at reset release.
+     - The datasheet limits the photodiode to 20 pF, the largest
+       capacitance measured with the precharge finished. A controller
+       that flagged gb at reset release would turn the wrong code into
+       an over-range reading.
    * - The linearity bench's figure moves by about 0.2 % between designs
        that cross within a few nanoseconds of each other.
      - Its transient takes steps of up to 200 ns, and a few crossing times

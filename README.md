@@ -123,19 +123,25 @@ the layout script and the schematic alike, which moves dV and the model)
 by conversion_typical at 90.19 us, and cf_top_via_missing by the core's
 LVS.
 
-Runs outside CI are recorded in doc/notes.rst: `make mc VDD=1.5 CORNER=ss
-TEMP=0` (300 samples of the 5 nA crossing time on the extracted core, and
-300 of the bias alone), `make corners VDD=1.5` and `make crossings` (each
-block's bench at the crossings of the supply and temperature ranges). The
-long records of `make sweep` are CSV files in doc/results, each naming its
-generator, runs and netlist. The last full run (`make -j3 sweep`, 161
-simulations, 2 h 38 min, none failed) gives 1/t within 0.49 % over 2 to
-20 nA at every corner on the extracted core, the model within 0.8 % of the
-transistors over 1 to 20 nA, sigma/mean 0.012528 over 300 samples at slow,
-a crossing time proportional to absolute temperature within 0.13 %, and
-code 4095 for a dark input and at most the 20 nA code for 0.2 to 2 uA. The
-datasheet, doc/datasheet.rst, collects these figures with the run that made
-each.
+Runs outside CI are recorded in doc/notes.rst. On this release `make mc
+VDD=1.5 CORNER=ss TEMP=0` gives sigma/mean 0.012705 over 300 samples of
+the 5 nA crossing time on the extracted blocks (sigma(dV)/dV 0.870 % over
+300 samples of the bias alone), `make corners VDD=1.5` gives CODE 80 to
+128 and at most 0.858 uA, and `make crossings` shows every block working
+at the crossings of the supply and temperature ranges. The long records of
+`make sweep` are CSV files in doc/results, each naming its generator, runs
+and netlist. The limit searches (`make sweep-limits`) were re-run on this
+release: a 10 nA conversion reads within 1 % from a 10.1 kHz to a 1.41 MHz
+clock and with the photodiode up to 40 pF, beyond which the reading falls
+off a cliff, so the datasheet sets 20 pF. The other records come from the
+last full run on the first release (`make -j3 sweep`, 161 simulations,
+2 h 38 min, none failed), whose bias was a schematic with 28 % more
+current in every bias unit: 1/t within 0.49 % over 2 to 20 nA at every
+corner, the model within 0.8 % of the transistors over 1 to 20 nA, a
+crossing time proportional to absolute temperature within 0.13 %, and code
+4095 for a dark input and at most the 20 nA code for 0.2 to 2 uA. The
+datasheet, doc/datasheet.rst, collects these figures with the run that
+made each.
 
 ## 3 Use
 
