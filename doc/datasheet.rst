@@ -412,7 +412,9 @@ dV is proportional to absolute temperature, so the crossing time at a given
 current rises by about 0.33 % per kelvin. At 10 nA, tt, the crossing
 time is 90.96 us at 0 C and 114.42 us at 70 C, and it stays within 0.13 %
 of the line t = 0.3330 us/K * T at both 1.5 and 1.95 V, which differ by at
-most 0.04 % (`make sweep`, doc/results/temperature.csv). The capacitor corners
+most 0.04 % (`make sweep` on the first release, doc/results/temperature.csv;
+this release's crossing time at 10 nA, tt, 1.5 V is 91.29 us at 0 C and
+114.85 us at 70 C in `make corners VDD=1.5`). The capacitor corners
 move Cf, and with it the crossing time, by about +13.6 % and -12.7 %, so
 without trim the gain spreads from about 80 % to 130 % of its typical
 value across process, passives and temperature. A system that needs
@@ -420,8 +422,9 @@ absolute accuracy calibrates the gain once per part.
 
 The figures below show the crossing time and its 1/t error against the
 photocurrent at each corner, for the model and the extracted transistors
-side by side, and the crossing time against temperature (`make sweep`,
-drawn by `make plots` with model/plots.py).
+side by side, and the crossing time against temperature (`make sweep` on
+the first release, drawn by `make plots` with model/plots.py; not re-run on
+this release).
 
 .. figure:: sweep_linearity.png
    :width: 90 %
@@ -481,9 +484,11 @@ below is counted in periods T of clk, and the table gives the events.
 
 The bias settles during the 32 warm-up periods. The figure below shows the
 largest error of dV, VLO and VHI against their final values after PD falls,
-on a 10 us and a 1 ms supply ramp at typical (doc/results/wake.csv). On the
-1 ms ramp PD falls while the supply is still rising, so the error stays
-near 0.2 % until the ramp ends.
+on a 10 us and a 1 ms supply ramp at typical (doc/results/wake.csv, `make
+sweep` on the first release). On the 1 ms ramp PD falls while the supply
+is still rising, so the error stays near 0.2 % until the ramp ends. On
+this release the wake bench reads at most 0.55 % at reset release over
+both ramps and every corner (run S).
 
 .. figure:: sweep_wake.png
    :width: 80 %
