@@ -616,6 +616,12 @@ of the conversion bench at every point of the sweep, and the 95 to 105 us
 window of conversion_typical, set at 1.8 V and 27 C, cannot hold at 0 and
 70 C, where the PTAT law puts the crossing time at 91 and 115 us. VOUT -
 VLO reaches 3.65 mV at the fast, hot point (Section 4).
+
+Supply steps in the middle of a 10 nA conversion were run on this release
+at typical, in copies of the conversion deck with both supplies stepped at
+80 us (40 us into the ramp) over 1 us. A step from 1.8 to 1.5 V gives
+99.98 us and CODE 99, and a step from 1.8 to 1.95 V gives 100.04 us and
+CODE 100, against 100.03 us and CODE 100 with a steady supply.
 3 Attempts at limits
 --------------------
 
