@@ -460,6 +460,31 @@ the way.
        failed row.
      - Only comments with "failed:" count.
 
+1.10 Drawn bias
+^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Thousands of DRC errors on a script that had drawn clean.
+     - Magic's load picked up a pleolum_bias.mag left in the run folder and
+       painted the new drawing over it.
+     - The bias is drawn into a folder emptied first, as `make layout`
+       does.
+   * - The script stopped with "RV is too long for the corner above the
+       NMOS rows" after RV was doubled to 2400 um.
+     - The start-up resistors sit in a corner of fixed height, and longer
+       segments no longer fit.
+     - RV is drawn as 96 segments of 25 um, which widens the block from
+       191.8 to 220.7 um.
+   * - The planted R_DV short applied only with fuzz once RV changed.
+     - Its context held the RV line of the size table.
+     - The patch is written against the current script.
+
 2 Corner crossings
 ------------------
 
