@@ -516,7 +516,8 @@ code that looks like a dark reading. With no trip before the count reaches
 its end, CODE is 4095.
 
 The table below gives the codes of over-range and dark conversions at each
-corner, from whole-macro runs (`make sweep`, doc/results/overrange.csv).
+corner, from whole-macro runs on this release (`make sweep-overrange`,
+doc/results/overrange.csv).
 Every over-range current reads at most the code of 20 nA, and a dark input
 reads 4095.
 
@@ -533,13 +534,13 @@ reads 4095.
      - 50
      - 51
    * - 0.2 uA
+     - 3
      - 6
-     - 5
      - 5
    * - 0.5 uA
      - 0
      - 0
-     - 2
+     - 0
    * - 1 uA
      - 0
      - 0

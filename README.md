@@ -133,14 +133,15 @@ at the crossings of the supply and temperature ranges. The long records of
 and netlist. The limit searches (`make sweep-limits`) were re-run on this
 release: a 10 nA conversion reads within 1 % from a 10.1 kHz to a 1.41 MHz
 clock and with the photodiode up to 40 pF, beyond which the reading falls
-off a cliff, so the datasheet sets 20 pF. The other records come from the
-last full run on the first release (`make -j3 sweep`, 161 simulations,
-2 h 38 min, none failed), whose bias was a schematic with 28 % more
-current in every bias unit: 1/t within 0.49 % over 2 to 20 nA at every
-corner, the model within 0.8 % of the transistors over 1 to 20 nA, a
-crossing time proportional to absolute temperature within 0.13 %, and code
-4095 for a dark input and at most the 20 nA code for 0.2 to 2 uA. The
-datasheet, doc/datasheet.rst, collects these figures with the run that
+off a cliff, so the datasheet sets 20 pF. The over-range and dark records
+(`make sweep-overrange`) were re-run too: 0.2 to 2 uA read at most the
+20 nA code and a dark input reads 4095 at every corner. The other records
+come from the last full run on the first release (`make -j3 sweep`, 161
+simulations, 2 h 38 min, none failed), whose bias was a schematic with
+28 % more current in every bias unit: 1/t within 0.49 % over 2 to 20 nA at
+every corner, the model within 0.8 % of the transistors over 1 to 20 nA,
+and a crossing time proportional to absolute temperature within 0.13 %.
+The datasheet, doc/datasheet.rst, collects these figures with the run that
 made each.
 
 ## 3 Use
