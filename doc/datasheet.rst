@@ -191,10 +191,11 @@ low. The Run column names the run that made each figure.
    * - K
      - `make corners VDD=1.5` on this release (doc/notes.rst, Section 2)
    * - W
-     - `make sweep` of the first release, whose records are in doc/results.
-       That design had the bias as a schematic, 28 % more current in every
-       bias unit and a shorter R_S. The sweep was not re-run on this
-       release.
+     - `make sweep` of the first release, whose linearity, mismatch,
+       temperature and wake records are in doc/results. That design had
+       the bias as a schematic, 28 % more current in every bias unit and a
+       shorter R_S. Those records were not re-run on this release, while
+       the limit and over-range records of Sections 3 and 7 were.
 
 The Source column says what was simulated. "Extracted core and bias" is the
 capacitance extraction of both drawn blocks with the kit's extracted
