@@ -154,10 +154,10 @@ make tt               # whole macro at 1.8 V, 27 C, 10 nA: crossing time, code, 
 make check            # pytest, both layouts, then signoff run on the three configurations
 ```
 
-On this release `bash .ci/run` took 21 minutes in a fresh clone on 8 cores
-with an empty HOME, while three long simulations of `make sweep` shared the
-machine. The macro's configuration is the longest part (its rows 17
-minutes, its planted faults 3 minutes).
+On this release `bash .ci/run` took 19 minutes in a fresh clone on 8 cores
+with an empty HOME (21 minutes while three long simulations of `make sweep`
+shared the machine). The macro's configuration is the longest part (its
+rows 15 minutes, its planted faults 3 minutes).
 
 Other targets:
 
