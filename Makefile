@@ -123,16 +123,16 @@ mc-bias: build/xschem/pleolum_bias.spice $(SPICEINIT)
 # device table always reaches the GDS that signoff reads.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
+DRAWN_CELLS := pleolum_core pleolum_bias
+
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../layout/pleolum_core.tcl < /dev/null > magic.log 2>&1; \
-	  test -s pleolum_core.gds || { grep -i -B2 -A8 "error\|clash" magic.log; exit 1; }
-	@grep "^pleolum_core:" build/layout/magic.log
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../layout/pleolum_bias.tcl < /dev/null > magic_bias.log 2>&1; \
-	  test -s pleolum_bias.gds || { grep -i -B2 -A8 "error\|clash" magic_bias.log; exit 1; }
-	@grep "^pleolum_bias:" build/layout/magic_bias.log
+	@for cell in $(DRAWN_CELLS); do \
+	  ( cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1 ); \
+	  test -s build/layout/$$cell.gds || { grep -i -B2 -A8 "error\|clash" build/layout/$$cell.log; exit 1; }; \
+	  grep "^$$cell:" build/layout/$$cell.log; \
+	done
 
 pex: layout netlists
 	signoff extract signoff/pleolum_core.toml pleolum_core

@@ -7,7 +7,6 @@
 .param idark   = 50p
 * PD falls once the ramp passes 1.5 V, as in the macro's wake bench
 .param t_pd    = {ramp * 1.5 / vdd}
-.param t_check = {t_pd + 34u}
 .param t_end   = {t_pd + 200u}
 
 * ----------------------------------------------------------------- supplies

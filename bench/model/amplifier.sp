@@ -20,10 +20,6 @@ Xbuf_rst rst_in 0 0 vddd vddd rst  sky130_fd_sc_hd__buf_1
 * bias lines loaded as in pleolum_afe
 Xbias vdda 0 pd_a vbp vbn vlo vhi pleolum_bias
 Xcore vdda 0 pd_a vbp vbn vlo vhi rst ipd vout trip pleolum_core
-Cvbp_wire vbp 0 20f
-Cvbn_wire vbn 0 20f
-Cvlo_wire vlo 0 20f
-Cvhi_wire vhi 0 10f
 Xbuf_trip trip 0 0 vddd vddd trip_out sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------- operating point
