@@ -89,8 +89,9 @@ buffered by sky130_fd_sc_hd__buf_1 cells on VDDD.
 
 The macro meets the characteristics of Section 4 within the conditions
 below. The photodiode capacitance and the clock range are the limits within
-which a 10 nA conversion still reads within 1 % at typical, measured by the
-limit searches of `make sweep` on this release (`make sweep-limits`,
+which a 10 nA conversion still reads within 1 % at typical, each with the
+other condition at its typical value (10 pF, 1 MHz), measured by the limit
+searches of `make sweep` on this release (`make sweep-limits`,
 doc/results/limits_summary.csv).
 
 .. list-table::
@@ -122,7 +123,7 @@ doc/results/limits_summary.csv).
      - 
      - 20
      - nA
-   * - photodiode capacitance
+   * - photodiode capacitance, typical corner, 1 MHz clock
      - 
      - 10
      - 20
@@ -132,7 +133,7 @@ doc/results/limits_summary.csv).
      - 0.05
      - 
      - nA
-   * - clock frequency
+   * - clock frequency, typical corner, 10 pF photodiode
      - 0.0101
      - 1
      - 1.41
@@ -144,15 +145,21 @@ doc/results/limits_summary.csv).
      - ns
 
 The photodiode capacitance was searched upward from 10 pF in whole-macro
-conversions at 10 nA, typical. The reading is 0.80 % long at 20 pF and
-0.31 % long at 40 pF, but at 40 pF the precharge of the photodiode has not
-finished at reset release (VOUT sits 23 mV above VLO), and the reading
-falls off a cliff just above it: 35 us at 43.6 pF and no valid code at
-47.6 pF and above. The precharge boost (25 bias units, about 355 nA at
-typical) charges the photodiode to VLO within the 34.5 us warm-up only up
-to about 40 pF. The maximum is therefore set at 20 pF, the largest
-capacitance measured with the precharge finished. Both limits were
-measured at typical only.
+conversions at 10 nA, typical. The reading is 0.80 % long at 20 pF. At
+40 pF the precharge has not finished at reset release (VOUT 23 mV above VLO
+in that run), so the reading depends on the clock phase at PD release and
+can fall far short with a valid-looking code: the search read a code of 35
+at 43.6 pF and 6 at 47.6 pF for a code of 100, and no trip at 56.6 pF and
+above. The precharge boost (25 bias units, about 355 nA at typical) cannot
+charge a photodiode of about 40 pF to VLO within the 34.5 us warm-up. The
+maximum is therefore set at 20 pF, the largest capacitance measured at
+typical with the precharge finished. The two limits do not combine, since a
+20 pF photodiode with a 1.41 MHz clock reads more than 1 % long at typical,
+and away from typical each alone reads more than 1 % long (a 20 pF
+photodiode at slow and at fast, a 1.41 MHz clock at slow). Those cases, and
+the dependence on the clock phase at 40 pF, come from whole-macro
+conversions outside `make sweep`, whose limit searches walk one condition
+at a time at typical with one PD timing.
 
 The clock was searched down and up from 1 MHz in the same way. A reading
 counts as within 1 % when the crossing time is within 1 % of the 1 MHz

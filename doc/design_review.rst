@@ -396,6 +396,13 @@ that covers each.
        together. conversion_typical reads 90.19 us under it.
      - faults check of signoff/pleolum.toml
      - yes
+   * - D29
+     - The datasheet offered its photodiode and clock limits, searched one
+       at a time at typical, as holding together and at every corner.
+     - misleads users
+     - Limits qualified; 40 pF withdrawn.
+     - no bench: the searches run at typical
+     - no
 
 6 Review of the plan for the second release
 -------------------------------------------

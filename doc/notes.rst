@@ -1055,18 +1055,20 @@ the next one. No row misses because of them.
        tested separately.
      - The datasheet limits the clock to 1.41 MHz. A warm-up counted in
        time rather than periods would lift it.
-   * - A photodiode above about 40 pF gives a wrong code that looks
-       valid: 35 at 43.6 pF and 6 at 47.6 pF for a 10 nA input whose
+   * - A photodiode of about 40 pF or more can give a wrong code that
+       looks valid: 35 at 43.6 pF and 6 at 47.6 pF for a 10 nA input whose
        code is 100, and no trip at 56.6 pF and above (make sweep-limits
-       on this release). At 40 pF the reading is still within 1 %, with
-       VOUT 23 mV above VLO at reset release.
+       on this release). At 40 pF the precharge has not finished at reset
+       release (VOUT 23 mV above VLO in that run), so the reading depends
+       on the clock phase at PD release and can fall far short with a
+       valid-looking code.
      - The precharge boost (about 355 nA at typical) cannot charge the
        photodiode to VLO within the 34.5 us warm-up, so the amplifier is
        still slewing with gb low at reset release.
      - The datasheet limits the photodiode to 20 pF, the largest
-       capacitance measured with the precharge finished. A controller
-       that flagged gb at reset release would turn the wrong code into
-       an over-range reading.
+       capacitance measured at typical with the precharge finished. A
+       controller that flagged gb at reset release would turn the wrong
+       code into an over-range reading.
    * - The linearity bench's figure moves by about 0.2 % between designs
        that cross within a few nanoseconds of each other.
      - Its transient takes steps of up to 200 ns, and a few crossing times

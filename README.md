@@ -131,9 +131,10 @@ the 5 nA crossing time on the extracted blocks (sigma(dV)/dV 0.870 % over
 at the crossings of the supply and temperature ranges. The long records of
 `make sweep` are CSV files in doc/results, each naming its generator, runs
 and netlist. The limit searches (`make sweep-limits`) were re-run on this
-release: a 10 nA conversion reads within 1 % from a 10.1 kHz to a 1.41 MHz
-clock and with the photodiode up to 40 pF, beyond which the reading falls
-off a cliff, so the datasheet sets 20 pF. The over-range and dark records
+release: at typical a 10 nA conversion reads within 1 % from a 10.1 kHz
+to a 1.41 MHz clock with the 10 pF photodiode and up to 20 pF at 1 MHz,
+each searched alone; at 40 pF a reading can fall far short. The datasheet
+sets these as its limits. The over-range and dark records
 (`make sweep-overrange`) were re-run too: 0.2 to 2 uA read at most the
 20 nA code and a dark input reads 4095 at every corner. The other records
 come from the last full run on the first release (`make -j3 sweep`, 161
